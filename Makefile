@@ -1,0 +1,51 @@
+# kokloop — make targets. The test command of the README is `make check`.
+#
+#   make check   signoff run, whole, on each configuration in signoff/ (CI)
+#   make lock    the transistor loop at typical: its lock figures and plot
+#   make plots   docs/plots/*.png from the last runs
+#   make sweeps  the oscillator bench at every corner and both temperature ends
+#
+# Figures come from signoff's runs under build/signoff/; nothing here judges
+# them: only signoff's last line, SIGNOFF PASS, is a sign-off.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss ff
+
+.PHONY: all build check lock plots sweeps clean
+
+all: build
+
+# Nothing is compiled yet: the circuits are SPICE sources. The build step
+# checks that every configuration reads and that the lock copy is current.
+build:
+	@for c in $(CONFIGS); do signoff validate $$c || exit 1; done
+	signoff lock
+
+check: build
+	@cores=$$(nproc); echo "check: $$cores cores, $$(date -u +%FT%TZ)"; \
+	rc=0; for c in $(CONFIGS); do \
+	  t0=$$(date +%s); signoff run $$c || rc=$$?; t1=$$(date +%s); \
+	  echo "check: $$c took $$((t1 - t0)) s on $$cores cores"; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$c .toml) || rc=1; \
+	done; \
+	echo "== signoff/pending (figures not met yet, parts not built yet) =="; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$rc
+
+lock:
+	signoff sim signoff/kokloop.toml lock --corner tt
+	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
+
+sweeps:
+	@for c in $(CORNERS); do for t in -40 125; do \
+	  signoff sim signoff/kokloop.toml vco --corner $$c --at temp=$$t || exit 1; \
+	done; done
+
+plots:
+	$(PYTHON) docs/plots/tuning.py build/signoff/kokloop.sim.vco/spec/vco/tt
+	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""lock bench: the whole transistor loop at N = 16, 800 MHz, from near lock.
+
+At the corner that signoff sets (SIGNOFF_CORNER, _VDD, _TEMP), with the kit
+header and the cells that signoff supplies:
+ 1. short ring runs on the whole top (pumps off) find the band holding 800 MHz,
+    the lock voltage VI0 and the ring gain K there (the corner's own codes);
+ 2. both pump trims come from K, as the logic's trim sets them from counts;
+ 3. a run with the pumps off fixes the divider's edge times; the reference is
+    then placed 1 ns ahead of a divider edge after the bias has settled;
+ 4. the loop runs from VI = VI0 with that 1 ns phase error, pumps enabled at
+    T_EN, to T_STOP (<= 4 us simulated).
+Prints phase_error_ps (greatest |error| over the last 16 reference cycles, at
+the phase detector's inputs), power_mw (every supply, lane loads included,
+averaged over those cycles) and each block's supply power (design review R8).
+Writes lock_trace.csv (phase error per cycle, VI, VP) in its run folder for
+the plot. Exits non-zero when any simulation or measurement fails.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loopbench import (FOUT, FREF, K0_HZ_PER_V, NDIV, TRIM0, BenchError, Loop,  # noqa: E402
+                       crossings, read_wrdata)
+
+T_EN = 0.6e-6        # pumps enabled once the bias has settled
+T_STOP = 4.0e-6      # simulated time, design review R9
+PHASE_STEP = 1e-9    # the reference leads the divider by 1 ns at T_EN
+V_MID = 0.85         # middle of VI's usable range 0.45 ... 1.25 V
+V_LO, V_HI = 0.45, 1.25
+SUPPLIES = ("ring", "buf", "lane", "div", "pfd", "cp", "lf", "bias")
+
+
+def operating_point(loop):
+    """Band whose range holds 800 MHz nearest VI's middle, VI0 and K there."""
+    lo, hi = 0, 63
+    if loop.ring_freq(lo, V_MID) > FOUT:
+        best = lo
+    elif loop.ring_freq(hi, V_MID) < FOUT:
+        best = hi
+    else:
+        while hi - lo > 1:                     # f rises with the code
+            mid = (lo + hi) // 2
+            if loop.ring_freq(mid, V_MID) <= FOUT:
+                lo = mid
+            else:
+                hi = mid
+        best = min((lo, hi), key=lambda c: abs(loop.ring_freq(c, V_MID) - FOUT))
+    # secant on VI for f = 800 MHz in that band
+    v0, v1 = V_MID - 0.1, V_MID + 0.1
+    f0, f1 = loop.ring_freq(best, v0), loop.ring_freq(best, v1)
+    for _ in range(4):
+        if f1 == f0:
+            raise BenchError("ring frequency does not move with VI in band %d" % best)
+        v2 = v1 + (FOUT - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, V_LO), V_HI)
+        f2 = loop.ring_freq(best, v2)
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 - FOUT) < 0.5e6:
+            break
+    vlock = v1
+    if abs(f1 - FOUT) > 4e6:
+        raise BenchError("band %d does not reach 800 MHz within VI %.2f...%.2f V (%.1f MHz at %.3f V)"
+                         % (best, V_LO, V_HI, f1 / 1e6, vlock))
+    dv = 0.04
+    k = (loop.ring_freq(best, vlock + dv) - loop.ring_freq(best, vlock - dv)) / (2 * dv)
+    return best, vlock, k
+
+
+def loop_deck(loop, code, trim, vlock, en, ref_td, tstop, save_all):
+    vdd = loop.vdd
+    saves = ["v(ref)", "v(div)", "v(xk.vi)", "v(xk.vp)"] + ["i(vs_%s)" % s for s in SUPPLIES]
+    deck = """* kokloop lock bench: band %d, trim %d, VI0 = %.4f V, corner %s
+%s
+.option method=trap
+%s
+%s
+.ic v(xk.vi)=%g v(xk.s1p)=0 v(xk.s1n)=%g
+.save %s
+.tran 25p %g 0 25p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata %s %s
+.endc
+.end
+""" % (code, trim, vlock, loop.corner, loop.includes(),
+       loop.sources(code, trim, en, 2e-9, ref_td), loop.top_instance(),
+       vlock, vdd, " ".join(saves), tstop, save_all, " ".join(saves))
+    return deck
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    swap = {}
+    extra = []
+    for arg in sys.argv[1:]:            # bring-up only: --swap block=subckt --include file
+        if arg.startswith("--swap="):
+            b, s = arg[7:].split("=")
+            swap[b] = s
+        elif arg.startswith("--include="):
+            extra.append(arg[10:])
+    loop = Loop(d, swap, extra)
+
+    code, vlock, k = operating_point(loop)
+    trim = int(min(127, max(16, round(TRIM0 * K0_HZ_PER_V / k))))
+    print("band = %d" % code)
+    print("vlock_v = %.4f" % vlock)
+    print("kvco_mhz_per_v = %.1f" % (k / 1e6))
+    print("trim = %d" % trim)
+
+    # pumps off: the divider's edges as the loop will first see them
+    pre = loop_deck(loop, code, trim, vlock, None, 0.0, T_EN + 60e-9, "pre.dat")
+    loop.ngspice("lock_pre", pre)
+    w = read_wrdata(os.path.join(d, "pre.dat"))
+    tdiv = crossings(w["time"], w["v(div)"], loop.vdd / 2)
+    tdiv = tdiv[tdiv > T_EN + 5e-9]
+    if len(tdiv) == 0:
+        raise BenchError("the divider gives no edge after %g s with the pumps off" % T_EN)
+    ref_td = math.fmod(tdiv[0] - PHASE_STEP, 1 / FREF)
+    ref_td -= 50e-12      # the source's 50 % point lies half a 100 ps edge after its delay
+
+    deck = loop_deck(loop, code, trim, vlock, T_EN, ref_td, T_STOP, "lock.dat")
+    loop.ngspice("lock", deck)
+    w = read_wrdata(os.path.join(d, "lock.dat"))
+    t = w["time"]
+    tref = crossings(t, w["v(ref)"], loop.vdd / 2)
+    tdiv = crossings(t, w["v(div)"], loop.vdd / 2)
+    tref = tref[(tref > T_EN - 2e-9) & (tref < T_STOP - 3e-9)]
+    if len(tref) < 40 or len(tdiv) < 40:
+        raise BenchError("too few reference or divider edges (%d, %d)" % (len(tref), len(tdiv)))
+    err = np.array([tdiv[np.argmin(abs(tdiv - x))] - x for x in tref])
+    last = err[-16:]
+    t_last0 = tref[-16]
+    sel = (t >= t_last0) & (t <= tref[-1])
+    powers = {s: -np.trapezoid(w["i(vs_%s)" % s][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * loop.vdd * 1e3
+              for s in SUPPLIES}
+    tdl = tdiv[tdiv > t_last0]
+    f_lock = (len(tdl) - 1) / (tdl[-1] - tdl[0]) * NDIV if len(tdl) > 2 else float("nan")
+
+    with open(os.path.join(d, "lock_trace.csv"), "w") as f:
+        f.write("# kokloop lock bench, corner %s: per reference cycle\n" % loop.corner)
+        f.write("t_s,phase_error_s,vi_v,vp_v\n")
+        for x, e in zip(tref, err):
+            i = np.searchsorted(t, x)
+            f.write("%.6e,%.6e,%.5f,%.5f\n" % (x, e, w["v(xk.vi)"][i], w["v(xk.vp)"][i]))
+
+    print("initial_error_ps = %.1f" % (err[0] * 1e12))
+    print("f_lock_mhz = %.3f" % (f_lock / 1e6))
+    for s in SUPPLIES:
+        print("p_%s_mw = %.4f" % (s, powers[s]))
+    print("power_mw = %.4f" % sum(powers.values()))
+    print("phase_error_ps = %.2f" % (max(abs(last)) * 1e12))
+    print("simulations: %d ngspice runs" % loop.runs)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as e:
+        print("lock bench failed: %s" % e, file=sys.stderr)
+        sys.exit(1)
