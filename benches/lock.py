@@ -6,10 +6,13 @@ header and the cells that signoff supplies:
  1. short ring runs on the whole top (pumps off) find the band holding 800 MHz,
     the lock voltage VI0 and the ring gain K there (the corner's own codes);
  2. both pump trims come from K, as the logic's trim sets them from counts;
- 3. a run with the pumps off fixes the divider's edge times; the reference is
-    then placed 1 ns ahead of a divider edge after the bias has settled;
- 4. the loop runs from VI = VI0 with that 1 ns phase error, pumps enabled at
-    T_EN, to T_STOP (<= 4 us simulated).
+ 3. a short run of the whole top with the pumps off fixes the divider's edge
+    times; the reference is placed 1 ns ahead of the first divider edge after
+    the pumps turn on at T_EN;
+ 3b. the bias and both pumps settle alone for 100 reference periods (they
+    start the loop settled, as after the sequencer's bias-settle step);
+ 4. the loop runs from VI = VI0 with that 1 ns phase error to T_STOP
+    (<= 4 us simulated).
 Prints phase_error_ps (greatest |error| over the last 16 reference cycles, at
 the phase detector's inputs), power_mw (every supply, lane loads included,
 averaged over those cycles) and each block's supply power (design review R8).
@@ -18,6 +21,7 @@ the plot. Exits non-zero when any simulation or measurement fails.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -26,9 +30,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loopbench import (FOUT, FREF, K0_HZ_PER_V, NDIV, TRIM0, BenchError, Loop,  # noqa: E402
                        crossings, read_wrdata)
 
-T_EN = 0.6e-6        # pumps enabled once the bias has settled
-T_STOP = 4.0e-6      # simulated time, design review R9
+T_EN = 40e-9         # pumps enabled at the first divider edges
+T_STOP = 1.5e-6      # simulated time (<= 4 us, design review R9)
 PHASE_STEP = 1e-9    # the reference leads the divider by 1 ns at T_EN
+T_BIAS = 2.0e-6      # bias and pumps settle alone first: 100 reference periods
 V_MID = 0.85         # middle of VI's usable range 0.45 ... 1.25 V
 V_LO, V_HI = 0.45, 1.25
 SUPPLIES = ("ring", "buf", "lane", "div", "pfd", "cp", "lf", "bias")
@@ -70,15 +75,16 @@ def operating_point(loop):
     return best, vlock, k
 
 
-def loop_deck(loop, code, trim, vlock, en, ref_td, tstop, save_all):
+def loop_deck(loop, code, trim, vlock, en, ref_td, tstop, save_all, ics=""):
     vdd = loop.vdd
     saves = ["v(ref)", "v(div)", "v(xk.vi)", "v(xk.vp)"] + ["i(vs_%s)" % s for s in SUPPLIES]
     deck = """* kokloop lock bench: band %d, trim %d, VI0 = %.4f V, corner %s
 %s
-.option method=trap
+.option method=trap klu bypass=1
 %s
 %s
 .ic v(xk.vi)=%g v(xk.s1p)=0 v(xk.s1n)=%g
+%s
 .save %s
 .tran 25p %g 0 25p
 .control
@@ -90,8 +96,54 @@ wrdata %s %s
 .end
 """ % (code, trim, vlock, loop.corner, loop.includes(),
        loop.sources(code, trim, en, 2e-9, ref_td), loop.top_instance(),
-       vlock, vdd, " ".join(saves), tstop, save_all, " ".join(saves))
+       vlock, vdd, ics, " ".join(saves), tstop, save_all, " ".join(saves))
     return deck
+
+
+def bias_presettle(loop, code, trim, vlock, ref_td):
+    """The bias and both pumps alone (pumps off, the PFD's reset state on
+    their switches, VI and VP held at VI0) for T_BIAS, a whole number of
+    reference periods, so the reference's phase at the end is its phase at
+    the loop's t = 0. Returns .ic lines for their inner nodes, named as in the
+    top level (instances xbias, xcpi, xcpp inside xk)."""
+    top = open(loop.top_file()).read().replace("\n+", " ")
+    inst = [l for l in top.splitlines() if l.split() and l.split()[0].lower() in ("xbias", "xcpi", "xcpp")]
+    if len(inst) != 3:
+        raise BenchError("the top level has no xbias, xcpi and xcpp instances")
+    vdd = loop.vdd
+    deck = """* kokloop lock bench: bias and pumps settle before the loop starts
+%s
+.option method=trap klu
+.subckt kk REF PD PRE0 PRE1 PRE2 EN TI0 TI1 TI2 TI3 TI4 TI5 TI6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
++ VI VP UP UPB DN DNB VDD_CP VDD_BIAS VSS
+%s
+.ends kk
+%s
+VUP up 0 0
+VUPB upb 0 %g
+VDN dn 0 0
+VDNB dnb 0 %g
+VVI vi 0 %g
+VVP vp 0 %g
+xk ref pd pre0 pre1 pre2 en ti0 ti1 ti2 ti3 ti4 ti5 ti6 tp0 tp1 tp2 tp3 tp4 tp5 tp6
++ vi vp up upb dn dnb vdd_cp vdd_bias 0 kk
+.tran 100p %g 0 100p
+.control
+run
+wrnodev bias.ic
+.endc
+.end
+""" % (loop.includes(), "\n".join(inst), loop.sources(code, trim, None, 2e-9, ref_td),
+       vdd, vdd, vlock, vlock, T_BIAS)
+    loop.ngspice("lock_bias", deck)
+    keep = []
+    for line in open(os.path.join(loop.dir, "bias.ic")):
+        m = re.match(r"\.ic v\((xk\.[^)]+)\) = (\S+)", line.strip())
+        if m and m.group(1) not in ("xk.vi", "xk.vp"):
+            keep.append(".ic v(%s)=%s" % (m.group(1), m.group(2)))
+    if len(keep) < 10:
+        raise BenchError("the bias run left %d inner node voltages" % len(keep))
+    return "\n".join(keep)
 
 
 def main():
@@ -124,7 +176,11 @@ def main():
     ref_td = math.fmod(tdiv[0] - PHASE_STEP, 1 / FREF)
     ref_td -= 50e-12      # the source's 50 % point lies half a 100 ps edge after its delay
 
-    deck = loop_deck(loop, code, trim, vlock, T_EN, ref_td, T_STOP, "lock.dat")
+    if ref_td < 0:
+        ref_td += 1 / FREF
+    ics = bias_presettle(loop, code, trim, vlock, ref_td)
+
+    deck = loop_deck(loop, code, trim, vlock, T_EN, ref_td, T_STOP, "lock.dat", ics)
     loop.ngspice("lock", deck)
     w = read_wrdata(os.path.join(d, "lock.dat"))
     t = w["time"]
@@ -155,7 +211,7 @@ def main():
         print("p_%s_mw = %.4f" % (s, powers[s]))
     print("power_mw = %.4f" % sum(powers.values()))
     print("phase_error_ps = %.2f" % (max(abs(last)) * 1e12))
-    print("simulations: %d ngspice runs" % loop.runs)
+    print("simulations: %d ngspice runs, %.0f s on one thread" % (loop.runs, loop.seconds))
 
 
 if __name__ == "__main__":

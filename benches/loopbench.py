@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -63,6 +64,7 @@ class Loop:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
         self.runs = 0
+        self.seconds = 0.0
 
     # ---------------------------------------------------------------- decks
     def top_file(self):
@@ -132,8 +134,10 @@ class Loop:
         with open(path, "w") as f:
             f.write(deck)
         self.runs += 1
+        t0 = time.time()
         r = subprocess.run(["ngspice", "-b", path], cwd=self.dir,
                            stdout=open(log, "w"), stderr=subprocess.STDOUT)
+        self.seconds += time.time() - t0
         text = open(log).read()
         if r.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
             raise BenchError("ngspice failed in %s (see %s)" % (name, log))
@@ -147,33 +151,52 @@ class Loop:
         return float(m[-1])
 
     # ------------------------------------------------ ring operating point
+    def master(self, block):
+        return self.swap.get(block, block)
+
     def ring_freq(self, code, v):
-        """Frequency of the ring with its real loads (buffers, lanes, taps,
-        divider input) at band `code` and VI = VP = v: the whole top with the
-        pumps off and VI, VP held by the preset gate's own capacitor charge."""
+        """Frequency of the ring with its loads as in the loop (eight phase
+        buffers, lane loads, P0's tap into a divider-input dummy and the others
+        into theirs) at band `code` and VI = VP = v: the vco bench's set-up,
+        VP tied to VI as VP0 holds it."""
         key = (code, round(v, 4))
         cache = getattr(self, "_fcache", {})
         self._fcache = cache
         if key in cache:
             return cache[key]
+        vdd = self.vdd
+        bits = "\n".join("VB%d b%d 0 %g" % (i, i, vdd if (code >> i) & 1 else 0) for i in range(6))
+        phases = ["s1p", "s2p", "s3p", "s4p", "s1n", "s2n", "s3n", "s4n"]
+        comp = ["s1n", "s2n", "s3n", "s4n", "s1p", "s2p", "s3p", "s4p"]
+        bufs = "\n".join("xb%d %s %s p%d t%d vdd 0 %s\nxl%d p%d vdd 0 lane_load\nxd%d t%d vdd 0 %s"
+                         % (i, phases[i], comp[i], i, i, self.master("phbuf"), i, i, i, i,
+                            self.master("divtap")) for i in range(8))
         deck = """* ring operating point, code %d, VI = VP = %.4f V
+.include %s
+.include %s
 %s
+.include %s
 .option method=trap
+VDD vdd 0 %g
+VC vi 0 %.5f
 %s
+xring vi vi b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
 %s
-.ic v(xk.vi)=%g v(xk.s1p)=0 v(xk.s1n)=%g
-.tran 20p 60n 0 20p
+.ic v(s1p)=0 v(s1n)=%g
+.tran 20p 80n 0 20p
 .control
 run
-meas tran t1 when v(p0)=%g rise=10
-meas tran t2 when v(p0)=%g rise=20
-let fmhz = 10/(t2-t1)/1e6
+meas tran t1 when v(p0)=%g rise=8
+meas tran t2 when v(p0)=%g rise=16
+let fmhz = 8/(t2-t1)/1e6
 echo "fmhz = $&fmhz"
 .endc
 .end
-""" % (code, v, self.includes(), self.sources(code, TRIM0, None, 1.0, 5e-9),
-            self.top_instance(), v, self.vdd, self.vdd / 2, self.vdd / 2)
-        text = self.ngspice("ring_c%d_v%04d" % (code, int(v * 1000)), deck)
+""" % (code, v, self.header, self.netlist,
+            "\n".join(".include %s" % os.path.join(ROOT, i) for i in self.extra),
+            os.path.join(ROOT, "benches", "cells", "lane_load.sp"),
+            vdd, v, bits, self.master("ring"), bufs, vdd, vdd / 2, vdd / 2)
+        text = self.ngspice("ring_c%d_v%04d" % (code, int(round(v * 1000))), deck)
         f = self.figure(text, "fmhz") * 1e6
         cache[key] = f
         return f
