@@ -2,6 +2,7 @@
 #
 #   make check   signoff run, whole, on each configuration in signoff/ (CI)
 #   make lock    the transistor loop at typical: its lock figures and plot
+#   make lock-corners  the transistor loop at the slow and fast corners (hours)
 #   make plots   docs/plots/*.png from the last runs
 #   make sweeps  the oscillator bench at every corner and both temperature ends
 #
@@ -13,7 +14,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 
-.PHONY: all build check lock plots sweeps clean
+.PHONY: all build check lock lock-corners plots sweeps clean
 
 all: build
 
@@ -37,6 +38,9 @@ check: build
 lock:
 	signoff sim signoff/kokloop.toml lock --corner tt
 	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
+
+lock-corners:
+	for c in ss ff; do signoff sim benches/lock_corners.toml lock --corner $$c || exit 1; done
 
 sweeps:
 	@for c in $(CORNERS); do for t in -40 125; do \

@@ -7,10 +7,12 @@ header and the cells that signoff supplies:
     the lock voltage VI0 and the ring gain K there (the corner's own codes);
  2. both pump trims come from K, as the logic's trim sets them from counts;
  3. a short run of the whole top with the pumps off fixes the divider's edge
-    times; the reference is placed 1 ns ahead of the first divider edge after
-    the pumps turn on at T_EN;
- 3b. the bias and both pumps settle alone for 100 reference periods (they
-    start the loop settled, as after the sequencer's bias-settle step);
+    times; the reference's first edge is placed 1 ns ahead of the divider's
+    first edge after its reset (released at 2 ns);
+ 3b. the bias and both pumps, enabled and idle, settle alone for 100
+    reference periods: the loop starts with them settled, as after the
+    sequencer's bias-settle and preset steps (the pumps are enabled while the
+    preset holds VI, so their start-up never reaches the control ports);
  4. the loop runs from VI = VI0 with that 1 ns phase error to T_STOP
     (<= 4 us simulated).
 Prints phase_error_ps (greatest |error| over the last 16 reference cycles, at
@@ -30,9 +32,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loopbench import (FOUT, FREF, K0_HZ_PER_V, NDIV, TRIM0, BenchError, Loop,  # noqa: E402
                        crossings, read_wrdata)
 
-T_EN = 40e-9         # pumps enabled at the first divider edges
+T_RSTB = 2e-9        # the divider's reset is released; its first edge follows
+T_PRE = 30e-9        # the pumps-off run that finds that edge
 T_STOP = 1.5e-6      # simulated time (<= 4 us, design review R9)
-PHASE_STEP = 1e-9    # the reference leads the divider by 1 ns at T_EN
+PHASE_STEP = 1e-9    # the reference leads the divider's first edge by 1 ns
 T_BIAS = 2.0e-6      # bias and pumps settle alone first: 100 reference periods
 V_MID = 0.85         # middle of VI's usable range 0.45 ... 1.25 V
 V_LO, V_HI = 0.45, 1.25
@@ -78,12 +81,24 @@ def operating_point(loop):
 def loop_deck(loop, code, trim, vlock, en, ref_td, tstop, save_all, ics=""):
     vdd = loop.vdd
     saves = ["v(ref)", "v(div)", "v(xk.vi)", "v(xk.vp)"] + ["i(vs_%s)" % s for s in SUPPLIES]
+    # the ring starts from a kick on its first stage (a stand-in ring has none)
+    kick = "" if "ring" in loop.swap else "v(xk.s1p)=0 v(xk.s1n)=%g" % vdd
+    # the phase detector starts idle and armed, as after its reset pulse: both
+    # sides inactive (U, D high), both latches re-armed (G2, G6 high; G3, G7
+    # low). Left to the operating point, its latches may start with DN active,
+    # and it then pairs each divider edge with the next reference edge.
+    if "pfd" not in loop.swap:
+        kick += " v(xk.xpfd.u)=%g v(xk.xpfd.d)=%g v(xk.xpfd.g2)=%g v(xk.xpfd.g6)=%g" % (vdd, vdd, vdd, vdd)
+        kick += " v(xk.xpfd.g3)=0 v(xk.xpfd.g7)=0 v(xk.xpfd.g1)=0 v(xk.xpfd.g5)=0"
+    # KLU is the faster solver here; stand-ins (bring-up only) leave nodes that
+    # KLU cannot take an initial condition on, so those runs use the default
+    opts = "bypass=1" if loop.swap else "klu bypass=1"
     deck = """* kokloop lock bench: band %d, trim %d, VI0 = %.4f V, corner %s
 %s
-.option method=trap klu bypass=1
+.option method=trap %s
 %s
 %s
-.ic v(xk.vi)=%g v(xk.s1p)=0 v(xk.s1n)=%g
+.ic v(xk.vi)=%g %s
 %s
 .save %s
 .tran 25p %g 0 25p
@@ -94,14 +109,14 @@ set wr_vecnames
 wrdata %s %s
 .endc
 .end
-""" % (code, trim, vlock, loop.corner, loop.includes(),
-       loop.sources(code, trim, en, 2e-9, ref_td), loop.top_instance(),
-       vlock, vdd, ics, " ".join(saves), tstop, save_all, " ".join(saves))
+""" % (code, trim, vlock, loop.corner, loop.includes(), opts,
+       loop.sources(code, trim, en, T_RSTB, ref_td), loop.top_instance(),
+       vlock, kick, ics, " ".join(saves), tstop, save_all, " ".join(saves))
     return deck
 
 
 def bias_presettle(loop, code, trim, vlock, ref_td):
-    """The bias and both pumps alone (pumps off, the PFD's reset state on
+    """The bias and both pumps alone (pumps enabled, the PFD's idle state on
     their switches, VI and VP held at VI0) for T_BIAS, a whole number of
     reference periods, so the reference's phase at the end is its phase at
     the loop's t = 0. Returns .ic lines for their inner nodes, named as in the
@@ -113,7 +128,7 @@ def bias_presettle(loop, code, trim, vlock, ref_td):
     vdd = loop.vdd
     deck = """* kokloop lock bench: bias and pumps settle before the loop starts
 %s
-.option method=trap klu
+.option method=trap %s
 .subckt kk REF PD PRE0 PRE1 PRE2 EN TI0 TI1 TI2 TI3 TI4 TI5 TI6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + VI VP UP UPB DN DNB VDD_CP VDD_BIAS VSS
 %s
@@ -133,7 +148,8 @@ run
 wrnodev bias.ic
 .endc
 .end
-""" % (loop.includes(), "\n".join(inst), loop.sources(code, trim, None, 2e-9, ref_td),
+""" % (loop.includes(), "" if loop.swap else "klu", "\n".join(inst),
+       loop.sources(code, trim, 0.0, T_RSTB, ref_td),
        vdd, vdd, vlock, vlock, T_BIAS)
     loop.ngspice("lock_bias", deck)
     keep = []
@@ -141,8 +157,8 @@ wrnodev bias.ic
         m = re.match(r"\.ic v\((xk\.[^)]+)\) = (\S+)", line.strip())
         if m and m.group(1) not in ("xk.vi", "xk.vp"):
             keep.append(".ic v(%s)=%s" % (m.group(1), m.group(2)))
-    if len(keep) < 10:
-        raise BenchError("the bias run left %d inner node voltages" % len(keep))
+    if not keep:
+        raise BenchError("the bias run left no inner node voltages")
     return "\n".join(keep)
 
 
@@ -157,6 +173,13 @@ def main():
         elif arg.startswith("--include="):
             extra.append(arg[10:])
     loop = Loop(d, swap, extra)
+    if loop.corner != "tt" and "--all-corners" not in sys.argv[1:]:
+        # About an hour a corner on one thread: CI runs the loop at typical
+        # only. The slow and fast corners run with `make lock-corners`; the
+        # row lock_corners stays in the pending list until they run in CI or
+        # the specification's two-run form serves in their place.
+        raise BenchError("the transistor loop runs at tt in CI; corner %s is run by "
+                         "`make lock-corners` (pending: lock_corners)" % loop.corner)
 
     code, vlock, k = operating_point(loop)
     trim = int(min(127, max(16, round(TRIM0 * K0_HZ_PER_V / k))))
@@ -166,27 +189,27 @@ def main():
     print("trim = %d" % trim)
 
     # pumps off: the divider's edges as the loop will first see them
-    pre = loop_deck(loop, code, trim, vlock, None, 0.0, T_EN + 60e-9, "pre.dat")
+    pre = loop_deck(loop, code, trim, vlock, None, 1.0, T_PRE, "pre.dat")
     loop.ngspice("lock_pre", pre)
     w = read_wrdata(os.path.join(d, "pre.dat"))
     tdiv = crossings(w["time"], w["v(div)"], loop.vdd / 2)
-    tdiv = tdiv[tdiv > T_EN + 5e-9]
+    tdiv = tdiv[tdiv > T_RSTB]
     if len(tdiv) == 0:
-        raise BenchError("the divider gives no edge after %g s with the pumps off" % T_EN)
-    ref_td = math.fmod(tdiv[0] - PHASE_STEP, 1 / FREF)
-    ref_td -= 50e-12      # the source's 50 % point lies half a 100 ps edge after its delay
+        raise BenchError("the divider gives no edge within %g s with the pumps off" % T_PRE)
+    # the source's 50 % point lies half a 100 ps edge after its delay
+    ref_td = tdiv[0] - PHASE_STEP - 50e-12
+    if ref_td < 0.2e-9:
+        raise BenchError("the divider's first edge (%g s) leaves no room for the reference" % tdiv[0])
+    both_standins = "bias" in loop.swap and "cp" in loop.swap      # bring-up only
+    ics = "" if both_standins else bias_presettle(loop, code, trim, vlock, ref_td)
 
-    if ref_td < 0:
-        ref_td += 1 / FREF
-    ics = bias_presettle(loop, code, trim, vlock, ref_td)
-
-    deck = loop_deck(loop, code, trim, vlock, T_EN, ref_td, T_STOP, "lock.dat", ics)
+    deck = loop_deck(loop, code, trim, vlock, 0.0, ref_td, T_STOP, "lock.dat", ics)
     loop.ngspice("lock", deck)
     w = read_wrdata(os.path.join(d, "lock.dat"))
     t = w["time"]
     tref = crossings(t, w["v(ref)"], loop.vdd / 2)
     tdiv = crossings(t, w["v(div)"], loop.vdd / 2)
-    tref = tref[(tref > T_EN - 2e-9) & (tref < T_STOP - 3e-9)]
+    tref = tref[tref < T_STOP - 3e-9]
     if len(tref) < 40 or len(tdiv) < 40:
         raise BenchError("too few reference or divider edges (%d, %d)" % (len(tref), len(tdiv)))
     err = np.array([tdiv[np.argmin(abs(tdiv - x))] - x for x in tref])

@@ -110,6 +110,8 @@ class Loop:
         s.append("VCALEN calen 0 0\nVCALCLR calclr 0 %g" % vdd)
         if en is None:
             s.append("VEN en 0 0")
+        elif en <= 0:
+            s.append("VEN en 0 %g" % vdd)
         else:
             s.append("VEN en 0 pwl(0 0 %.9e 0 %.9e %g)" % (en, en + 50e-12, vdd))
         s.append("VRSTB rstb 0 pwl(0 0 %.9e 0 %.9e %g)" % (rstb_t, rstb_t + 50e-12, vdd))
@@ -186,9 +188,9 @@ xring vi vi b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
 .tran 20p 80n 0 20p
 .control
 run
-meas tran t1 when v(p0)=%g rise=8
-meas tran t2 when v(p0)=%g rise=16
-let fmhz = 8/(t2-t1)/1e6
+meas tran t1 when v(p0)=%g rise=5
+meas tran t2 when v(p0)=%g rise=9
+let fmhz = 4/(t2-t1)/1e6
 echo "fmhz = $&fmhz"
 .endc
 .end
