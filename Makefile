@@ -25,14 +25,18 @@ build:
 	signoff lock
 
 check: build
-	@cores=$$(nproc); echo "check: $$cores cores, $$(date -u +%FT%TZ)"; \
-	rc=0; for c in $(CONFIGS); do \
-	  t0=$$(date +%s); signoff run $$c || rc=$$?; t1=$$(date +%s); \
+	@mkdir -p build; cores=$$(nproc); echo "check: $$cores cores, $$(date -u +%FT%TZ)"; \
+	rc=0; : > build/verdicts.txt; for c in $(CONFIGS); do \
+	  t0=$$(date +%s); signoff run $$c 2>&1 | tee build/signoff-run.log; r=$${PIPESTATUS[0]}; \
+	  [ $$r -eq 0 ] || rc=$$r; t1=$$(date +%s); \
+	  tail -n 1 build/signoff-run.log >> build/verdicts.txt; \
 	  echo "check: $$c took $$((t1 - t0)) s on $$cores cores"; \
 	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$c .toml) || rc=1; \
 	done; \
 	echo "== signoff/pending (figures not met yet, parts not built yet) =="; \
 	grep -vE '^\s*(#|$$)' signoff/pending; \
+	echo "== verdicts (only SIGNOFF PASS is signed off) =="; \
+	cat build/verdicts.txt; \
 	exit $$rc
 
 lock:
