@@ -3,7 +3,7 @@
 #   make check   signoff run, whole, on each configuration in signoff/ (CI)
 #   make lock    the transistor loop at typical: its lock figures and plot
 #   make lock-corners  the transistor loop at the slow and fast corners (hours)
-#   make plots   docs/plots/*.png from the last runs
+#   make plots   docs/plots/*.png (a tt 25 C vco run, and the last make lock)
 #   make sweeps  the oscillator bench at every corner and both temperature ends
 #
 # Figures come from signoff's runs under build/signoff/; nothing here judges
@@ -51,8 +51,10 @@ sweeps:
 	  signoff sim signoff/kokloop.toml vco --corner $$c --at temp=$$t || exit 1; \
 	done; done
 
+# tuning.png: every band at tt, 25 C (its own vco run); lock.png: the last `make lock`
 plots:
-	$(PYTHON) docs/plots/tuning.py build/signoff/kokloop.sim.vco/spec/vco/tt
+	signoff sim signoff/kokloop.toml vco --corner tt --at temp=25
+	$(PYTHON) docs/plots/tuning.py build/signoff/kokloop.sim.vco/spec/vco/tt_temp_25.0
 	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
 
 clean:

@@ -33,4 +33,27 @@ From the stand-ins' values with the plan's full open loop G(s) (a calculation,
 
 ## Steps
 
-BRINGUP_TABLE
+Each row is one run at tt, schematic: `signoff sim benches/behavioural/bringup.toml sN --corner tt`
+(step s7 is the lock bench itself). "Transistors" lists the blocks that are kit
+transistors from `spice/` in that run; the rest are stand-ins.
+
+| step | swapped in | transistors | initial error | phase_error_ps (last 16 cycles) | status |
+|---|---|---|---|---|---|
+| s0 | — | none | 996 ps | 32.9 ps | locks |
+| s1 | pfd | pfd | 998 ps | 25.9 ps | locks |
+| s2 | cp (both instances) | pfd, cp | 970 ps / 1001 ps | 2380 ps (first run) / 39.1 ps | the first run did not lock in 1.5 µs: the pumps were enabled 40 ns into the run under the running loop and their source side started 300 ns after their sink (notes: cp-enable-startup); with the pumps enabled before the loop it locks |
+| s3 | lf | pfd, cp, lf | 970 ps / 997 ps | 2585 ps (first run) / 50.0 ps | the same cause; locks after the fix |
+| s4 | bias | pfd, cp, lf, bias | 1263 ps | 58.0 ps | locks |
+| s5 | div and its tap dummies | + div, divtap | — | — | not run after the fix: the run was stopped for the session's time; it stands in pending `bring-up-s5-s6` |
+| s6 | phbuf | + phbuf | — | — | not run after the fix, as s5 |
+| s7 | ring: every block on transistors | all | 1691 ps | 42.1 ps | locks (`signoff sim signoff/kokloop.toml lock --corner tt`, and the CI run) |
+
+The lock bench places the reference 1 ns ahead of the divider's first edge as a
+run with the pumps off finds it; with the pumps on from the start, that edge came
+0.69 ns later in step s7, so the whole-transistor loop started 1.69 ns off.
+
+Steps s0 and s1 ran before the lock bench enabled the pumps ahead of the loop
+(their stand-in pumps have no start-up of their own); s2 onwards, after. The
+first whole-transistor run also found the phase detector starting with DN
+active (notes: lock-pfd-initial-state); every run here starts it idle.
+
