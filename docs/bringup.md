@@ -44,8 +44,8 @@ transistors from `spice/` in that run; the rest are stand-ins.
 | s2 | cp (both instances) | pfd, cp | 970 ps / 1001 ps | 2380 ps (first run) / 39.1 ps | the first run did not lock in 1.5 µs: the pumps were enabled 40 ns into the run under the running loop and their source side started 300 ns after their sink (notes: cp-enable-startup); with the pumps enabled before the loop it locks |
 | s3 | lf | pfd, cp, lf | 970 ps / 997 ps | 2585 ps (first run) / 50.0 ps | the same cause; locks after the fix |
 | s4 | bias | pfd, cp, lf, bias | 1263 ps | 58.0 ps | locks |
-| s5 | div and its tap dummies | + div, divtap | — | — | not run after the fix: the run was stopped for the session's time; it stands in pending `bring-up-s5-s6` |
-| s6 | phbuf | + phbuf | — | — | not run after the fix, as s5 |
+| s5 | div and its tap dummies | pfd, cp, lf, bias, div, divtap | 1121 ps | 73.9 ps | locks |
+| s6 | phbuf | all but the ring | 997 ps | 55.5 ps | locks |
 | s7 | ring: every block on transistors | all | 1691 ps | 42.1 ps | locks (`signoff sim signoff/kokloop.toml lock --corner tt`, and the CI run) |
 
 The lock bench places the reference 1 ns ahead of the divider's first edge as a
