@@ -3,8 +3,9 @@
 #   make check   signoff run, whole, on each configuration in signoff/ (CI)
 #   make lock    the transistor loop at typical: its lock figures and plot
 #   make lock-corners  the transistor loop at the slow and fast corners (hours)
-#   make plots   docs/plots/*.png (a tt 25 C vco run, and the last make lock)
+#   make plots   doc/plots/*.png (a tt 25 C vco run, and the last make lock)
 #   make sweeps  the oscillator bench at every corner and both temperature ends
+#   make blocks  every block's design bench (benches/blocks.toml) at tt, ss and ff
 #
 # Figures come from signoff's runs under build/signoff/; nothing here judges
 # them: only signoff's last line, SIGNOFF PASS, is a sign-off.
@@ -14,7 +15,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 
-.PHONY: all build check lock lock-corners plots sweeps clean
+.PHONY: all build check lock lock-corners plots sweeps blocks clean
 
 all: build
 
@@ -41,7 +42,7 @@ check: build
 
 lock:
 	signoff sim signoff/kokloop.toml lock --corner tt
-	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
+	$(PYTHON) doc/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
 
 lock-corners:
 	for c in ss ff; do signoff sim benches/lock_corners.toml lock --corner $$c || exit 1; done
@@ -51,11 +52,20 @@ sweeps:
 	  signoff sim signoff/kokloop.toml vco --corner $$c --at temp=$$t || exit 1; \
 	done; done
 
+BLOCK_BENCHES := $(shell sed -n 's/^name = "\(.*_tb\)"$$/\1/p' benches/blocks.toml)
+
+# One call a bench takes all three corners, since each call empties the
+# bench's folder under build/signoff/ and would drop the corner before it.
+blocks:
+	@for b in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$b --corner tt,ss,ff || exit 1; \
+	done
+
 # tuning.png: every band at tt, 25 C (its own vco run); lock.png: the last `make lock`
 plots:
 	signoff sim signoff/kokloop.toml vco --corner tt --at temp=25
-	$(PYTHON) docs/plots/tuning.py build/signoff/kokloop.sim.vco/spec/vco/tt_temp_25.0
-	$(PYTHON) docs/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
+	$(PYTHON) doc/plots/tuning.py build/signoff/kokloop.sim.vco/spec/vco/tt_temp_25.0
+	$(PYTHON) doc/plots/lock.py build/signoff/kokloop.sim.lock/spec/lock/tt
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@
 *   ring_power_mw    the ring's own supply power there
 *   band_800         the code of that band
 * Writes tuning.csv (code, f at 0.45 V, f at 1.25 V in MHz) in the run folder
-* for docs/plots/tuning.py.
+* for doc/plots/tuning.py.
 * A measurement that fails stops the run with an error (exit 1).
 * Integration: trap, at least 52 steps a cycle of the run's own frequency
 * (maximum step = period / 52).

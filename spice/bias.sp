@@ -2,7 +2,7 @@
 * preset ladder, power-down. SKY130 kit devices only. Schematic, first cut
 * (no layout yet: nets carry estimated wire loads marked "est. wire").
 *
-* Ports (order of the architecture plan, "Blocks"):
+* Ports:
 *   REF     reference clock in, 50 MHz CMOS (one small NOR input)
 *   PD      power-down, CMOS: high = every current off, clocks parked, VPRE held at VSS
 *   PRE0..2 preset tap select, CMOS, static while used
@@ -11,9 +11,9 @@
 *   VPRE    preset tap 0.45 V + PRE*(0.8/7) V, buffered, drives C1 through the lf preset gate
 *   VDD VSS 1.8 V supply
 *
-* How it works (block interfaces, "bias"; architecture, "Loop and the technique"):
+* How it works (block interfaces, "bias"):
 *  - VR = VDD/2 is a tap of one poly ladder from VDD to VSS. It is a ratio of the
-*    supply, not a band-gap: the first cut the brief allows. It is not buffered: it
+*    supply, not a band-gap, which a first cut may be. It is not buffered: it
 *    feeds only two amplifier gates (and 0.25 pF). Every voltage the loop uses (VR,
 *    the preset taps) is a ratio of this one ladder, so VPRE moves with VDD too.
 *  - IREF_I: amplifier AI forces VR on node X; a kit-MIM switched capacitor Csc,
@@ -31,7 +31,7 @@
 *  - Start-up: the core current is a poly resistor into a diode (no zero-current state);
 *    both reference loops start from a discharged node with the amplifier driving the
 *    pass device on, so no state can hold them off. PD low is all it needs.
-* Budget (brief): ~0.3 mW at tt besides the two output currents; settles <= 2 us;
+* Budget: ~0.3 mW at tt besides the two output currents; settles <= 2 us;
 * fref ripple on IREF_I <= 1 %; VPRE charges C1 = 60 pF through ~1 kOhm to 5 mV in
 * <= 1 us. Design bench bias_tb, schematic, tt / ss 125 C / ff -40 C: IREF_I 10.04 /
 * 10.60 / 9.33 uA, IREF_P 20.10 / 16.59 / 24.85 uA, ripple 0.10 / 0.05 / 0.21 %,

@@ -10,8 +10,8 @@
 * Contract (block interfaces, "cp"): I = IREF*TRIM/16 sourced into OUT while UP
 * is high and sunk from OUT while DN is high; up/down mismatch <= 3 % over
 * OUT = 0.45...1.25 V at every corner; EN low turns both currents off and
-* leaves OUT floating. Budget (architecture, "Budgets"): both instances and
-* their replicas about 0.5 mW at tt at TRIM about 45.
+* leaves OUT floating. Budget: both instances and their replicas about 0.5 mW
+* at tt at TRIM about 45.
 *
 * Structure
 * - Reference: IREF into a low-voltage cascode stack (XNCR over XNR, diode from

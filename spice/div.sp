@@ -16,10 +16,9 @@
 *            static flops, so they hold when the gate closes
 *   VDD,VSS  1.8 V supply (1.71...1.89 V) and ground
 *
-* Budgets it is held to (architecture plan, "Blocks" and "Budgets"; divider
-* brief): counts right to 2.4 GHz at ff -40 C 1.89 V and at least 1.2 GHz at
-* ss 125 C 1.71 V; power <= 1.0 mW at tt, 800 MHz, CALEN low (budget line
-* "divider"); CK's input load about one kit inverter (design review R6);
+* Budgets: counts right to 2.4 GHz at ff -40 C 1.89 V and at least 1.2 GHz at
+* ss 125 C 1.71 V; power <= 1.0 mW at tt, 800 MHz, CALEN low; CK's input load
+* about one kit inverter (design review R6);
 * ripple counter on a TSPC /2 of CK (design review R1).
 *
 * Circuit (N = 2*M + S, M = N[4:1] = 4...8, S = N0):
@@ -238,7 +237,7 @@ XN3Y n3 Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 VDD VSS
 
 * ---- clock input: the only load CK sees is XCK1 ------------------------------
-* n 0.84 / p 1.68: inside the brief's n 0.42...1 / p 0.84...2, the phase tap's dummy copies it
+* n 0.84 / p 1.68, inside the n 0.42...1 / p 0.84...2 allowed on CK; the phase tap's dummy copies it
 XCK1 CK CKB VDD VSS div_inv wn=0.84 wp=1.68
 * n 2 / p 4: drives the four TSPC flops' clock devices (about 16 um of gate)
 XCK2 CKB CKI VDD VSS div_inv wn=2 wp=4

@@ -6,7 +6,7 @@
 *   VP      proportional control: the proportional pump's OUT and the ring's VP port
 *   PRESET  CMOS, static; high joins VI to VPRE (the bias block's ladder tap)
 *   VPRE    low-impedance preset level, 0.45...1.25 V
-* Contract (block interfaces, "lf"; architecture, "Loop and the technique"):
+* Contract (block interfaces, "lf"):
 *   C1 about 60 pF on VI; Rp about 18 kohm, same poly as the bias block's Rb,
 *   from VP to VP0; VP's total capacitance about 0.7 pF; VP0 a unity-gain
 *   buffer of VI over VI = 0.45...1.25 V at every corner, taking the

@@ -12,8 +12,7 @@
 *           cycle, at the end of the reset pulse
 *   VDD,VSS 1.8 V supply and ground
 *
-* Budgets it is held to (architecture plan, "Blocks" and "Budgets"; block
-* interfaces, "pfd"):
+* Budgets (block interfaces, "pfd"):
 *   reset pulse (UP/DN overlap in lock) 200...600 ps over corners, ~300 ps at tt;
 *   UP/UPB and DN/DNB edges aligned within 20 ps; REF and DIV input stages alike
 *   (path skew is part of the 40 ps static-phase-error share);

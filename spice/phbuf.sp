@@ -8,7 +8,7 @@
 *             TSPC input for P0, an equal dummy for P1...P7 (design review R6)
 *   VDD, VSS  1.8 V supply and ground
 *
-* Budgets it is held to (architecture plan, "Budgets"; phase buffer brief):
+* Budgets:
 *   duty error at OUT <= 2 % of T at 800 MHz at every corner; rise and fall
 *   delays matched; input capacitance aim 5 fF per input (11.3 fF taken, see
 *   stage 1); buffer + tap + lane load <= 0.8 mW at tt, 800 MHz; skew and duty share of the phase spacing

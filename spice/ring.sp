@@ -48,7 +48,7 @@
 *   control groups of B2..B4. The MIM unit puts band 31 (all current, MIM
 *   in) just below band 32 (base current, MIM out) at both ends of VI.
 *
-* Budgets (ring brief; architecture plan, "Budgets"; design review R3, R4):
+* Budgets (design review R3, R4):
 * power <= 4.5 mW at tt, 800 MHz; tt schematic with wire loads and the eight
 * phase buffers covers about 250 MHz ... 1.6 GHz; adjacent bands overlap
 * >= 50 % of the narrower span; a band spans >= 25 % over VI's range;

@@ -1,8 +1,8 @@
-* kokloop bring-up stand-ins: behavioural blocks with the plan's ports.
+* kokloop bring-up stand-ins: behavioural blocks with the cells' ports.
 * BENCH-ONLY. None of these enters spice/ or a signoff row; they close the loop
 * before the transistor cells exist and are swapped out one at a time
-* (docs/bringup.md). Loop numbers are the plan's targets (architecture,
-* "Loop and the technique"): fn = 0.5 MHz, zeta = 1.4, ripple pole ~12 MHz.
+* (doc/bringup.md). Loop targets: fn = 0.5 MHz, zeta = 1.4, ripple pole
+* ~12 MHz.
 *
 * Digital parts use XSPICE with every delay set (the default 1 ns would be a
 * loop delay of its own).

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plot of a lock-bench run: phase error per reference cycle, VI and VP.
 
-Usage: python3 docs/plots/lock.py RUN_FOLDER [OUT.png] [TITLE]
+Usage: python3 doc/plots/lock.py RUN_FOLDER [OUT.png] [TITLE]
 RUN_FOLDER is the lock bench's run folder (it holds lock_trace.csv, written by
-benches/lock.py). Writes docs/plots/lock.png by default.
+benches/lock.py). Writes doc/plots/lock.png by default.
 """
 import os
 import sys

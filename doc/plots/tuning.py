@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Tuning plot of the ring: every band's frequency at both ends of VI.
 
-Usage: python3 docs/plots/tuning.py RUN_FOLDER [OUT.png]
+Usage: python3 doc/plots/tuning.py RUN_FOLDER [OUT.png]
 
 RUN_FOLDER is a run folder of the vco bench (for the datasheet: the tt run,
 e.g. build/signoff/<config>.sim.vco/spec/vco/tt/); the bench writes
 tuning.csv there: one row a band code, the frequency in MHz at VI = 0.45 V
-(fl) and at VI = 1.25 V (fh), VP = VI. Writes docs/plots/tuning.png unless
+(fl) and at VI = 1.25 V (fh), VP = VI. Writes doc/plots/tuning.png unless
 OUT.png is given. Nothing is plotted from a copy: a missing or short table
 is an error.
 """

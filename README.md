@@ -27,7 +27,7 @@ range and the corners.
 
 The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in
 `spice/`, joined by `spice/kokloop.sp`; their electrical contract is
-`docs/interfaces.md`. The logic (SystemVerilog), the models, the jitter budget
+`doc/interfaces.md`. The logic (SystemVerilog), the models, the jitter budget
 and the ring's layout are not built yet (see "Open items").
 
 ## Results
@@ -80,11 +80,11 @@ same run; design review R8):
 | total | 8.38 mW | 13.5 mW (14 mW less the logic's 0.5 mW) |
 
 
-Plots: `docs/plots/tuning.png` (every band at tt, 25 °C: `signoff sim
+Plots: `doc/plots/tuning.png` (every band at tt, 25 °C: `signoff sim
 signoff/kokloop.toml vco --corner tt --at temp=25`, schematic) and
-`docs/plots/lock.png` (the lock bench at tt, schematic). The bring-up of the
+`doc/plots/lock.png` (the lock bench at tt, schematic). The bring-up of the
 first loop, from the behavioural loop through one swap per block, is in
-`docs/bringup.md`; the review findings and their runs in `docs/review.md`.
+`doc/bringup.md`; the review findings and their runs in `doc/review.md`.
 
 
 ## Commands
@@ -93,11 +93,14 @@ first loop, from the behavioural loop through one swap per block, is in
   `signoff/` (this is what CI runs, through `.ci/run`). It also prints each bench
   run's wall time and the core count, and the pending list.
 - `make lock` — the transistor loop at typical: prints its lock figures and plots
-  `docs/plots/lock.png`.
+  `doc/plots/lock.png`.
 - `make sweeps` — the oscillator bench at every corner and both temperature ends;
   `make lock-corners` — the transistor loop at ss and ff (about an hour each);
   `make plots` — the tuning plot from its own tt, 25 °C run, and the lock plot
   from the last `make lock`.
+- `make blocks` — each block's design bench at tt, ss and ff, through
+  `benches/blocks.toml`; one of them alone with, for example,
+  `signoff sim benches/blocks.toml cp_tb --corner tt`.
 
 The project needs `signoff`, the machine's sign-off command (with ngspice and the
 SKY130 kit under `$PDK_ROOT`), and Python 3 with NumPy (matplotlib for the plots).
@@ -109,9 +112,9 @@ OPEN means every failure stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `spice/` | the blocks (pfd, cp, lf, bias, ring, phbuf, div, divtap) and the top level |
-| `benches/` | the signoff benches (vco, phases, pump, lock) and each block's design bench (`*_tb.sp`); `benches/cells/` bench-only cells (the lane load); `benches/behavioural/` the bring-up stand-ins and steps |
+| `benches/` | the signoff benches (vco, phases, pump, lock) and each block's design bench (`*_tb.sp`, gathered in `benches/blocks.toml`); `benches/cells/` bench-only cells (the lane load); `benches/behavioural/` the bring-up stand-ins and steps |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
-| `docs/` | interfaces, the review table, the bring-up record, plots |
+| `doc/` | interfaces, the review table, the bring-up record, plots |
 | `notes/` | one note for each design failure met: symptom, cause, fix, run |
 | `tools/` | the bench-time report of `make check` |
 

@@ -1,6 +1,6 @@
 # bias: VPRE preset of C1 overshot and crept in
 
-**Symptom.** First cut, tt (`signoff sim dev/bias.toml bias_tb --corner tt`, schematic): with
+**Symptom.** First cut, tt (`signoff sim benches/blocks.toml bias_tb --corner tt`, schematic): with
 the 60 pF load switched on through the bench's transmission gate at 1 µs, C1 overshot its
 tap by ~50 mV and was still 5 mV away at 1.9 µs (PRE = 3 from VSS); at ss the slowest
 PRE case took 0.89 µs to reach 5 mV.

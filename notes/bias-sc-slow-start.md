@@ -1,6 +1,6 @@
 # bias: switched-capacitor reference settled in 2.9 µs
 
-**Symptom.** First cut, tt (`signoff sim dev/bias.toml bias_tb --corner tt`, schematic):
+**Symptom.** First cut, tt (`signoff sim benches/blocks.toml bias_tb --corner tt`, schematic):
 IREF_I reached 1 % of its final value 2.9 µs after PD fell (limit 2 µs), after a 45 %
 overshoot.
 

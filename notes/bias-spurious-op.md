@@ -1,6 +1,6 @@
 # bias: Rb node found a false operating point after `reset`
 
-**Symptom.** First tt run of the design bench (`signoff sim dev/bias.toml bias_tb --corner tt`,
+**Symptom.** First tt run of the design bench (`signoff sim benches/blocks.toml bias_tb --corner tt`,
 schematic): in the second and third PRE runs IREF_P read 0 µA and the supply drew 1.8 mA
 with PD high. The operating point printed by the run put node Y (the top of Rb) at
 −625 kV.

@@ -18,7 +18,7 @@ mirrors made 1:4 so it carries the pumps' up/down difference. In lock UP and
 DN overlap and the dump current is small; the residue is seen only after long
 one-sided pulses (acquisition).
 
-**Run.** `signoff sim dev/cp.toml cp_tb --corner tt` (schematic): with the
+**Run.** `signoff sim benches/blocks.toml cp_tb --corner tt` (schematic): with the
 fix, sink at TRIM 127, OUT 0.45 V, 155.9 µA against 151.9 µA at 0.85 V
 (161.7 µA before, with 6 ns pulses and no reservoirs); the remaining few per cent at the low end at TRIM 127 are this
 same effect at 4 ns one-sided pulses.

@@ -18,5 +18,5 @@ gate: to VCN / VCP through a kit transmission gate when on, to VSS / VDD when
 off, so an off leg is cut from SN / SP. The TRIM switch stays at the source
 side.
 
-**Run.** `signoff sim dev/cp.toml cp_tb --corner ss` (schematic): TRIM 16 sink
+**Run.** `signoff sim benches/blocks.toml cp_tb --corner ss` (schematic): TRIM 16 sink
 at 0.45 V 16.25 µA, against 16.27 µA at 0.85 V, after the fix.

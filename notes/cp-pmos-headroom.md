@@ -23,7 +23,7 @@ VCP from a PMOS diode of the cascode's length at 1/8 of its width
 A longer cascode (W 8 / L 2) was tried and was worse (mirror pushed toward
 triode); reverted.
 
-**Run.** `signoff sim dev/cp.toml cp_tb --corner ss` (schematic): TRIM 127 at
+**Run.** `signoff sim benches/blocks.toml cp_tb --corner ss` (schematic): TRIM 127 at
 OUT = 1.25 V 126.5 against 129.4 µA sink (2.3 %); worst mismatch 2.93 %, at
 TRIM 16, OUT = 0.45 V, where the source is still 2.4 % above its mid-range
 value: the margin to the 3 % limit is thin and the source's output

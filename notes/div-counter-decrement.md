@@ -3,8 +3,8 @@
 **Symptom.** First schematic run of the divider at tt, 800 MHz, N = 16: DIV came
 every 22.5 ns (18 CK periods) instead of 20 ns. The counter state after the load
 of M = 8 (1000) went to 1011, 0110, 1001, ... instead of 0111, 0110, 0101, ...
-(debug deck with the bench's circuit, `signoff sim dev/div.toml dbg --corner tt`,
-schematic).
+(a debug deck with the design bench's circuit, tt, schematic; the design bench
+itself runs as `signoff sim benches/blocks.toml div_tb --corner tt`).
 
 **Cause.** The next-state terms of bits 2 and 3 are b2 XNOR (b0 OR b1) and
 b3 XNOR (b0 OR b1 OR b2); the load multiplexer (an AOI22 of complements) needs the

@@ -2,7 +2,7 @@
 
 **Symptom.** The first complete divider (decoded terminal count) passed every
 check at tt 800 MHz but its highest correct CK was 1.8 GHz at tt (design bench
-`div_tb`, `signoff sim dev/div.toml div_tb --corner tt`, schematic); at 1.9 GHz
+`div_tb`, `signoff sim benches/blocks.toml div_tb --corner tt`, schematic); at 1.9 GHz
 DIV gave one edge and then none. Scaled by the usual ss (125 C, 1.71 V) slow-down
 that is about 1.1 GHz, short of the 1.2 GHz the divider must reach at ss.
 
@@ -20,6 +20,6 @@ counter clock with no gate after it; the counter clock is one inverter after A
 (it was three), and A's TSPC output stage was enlarged (p 2 / n 1.26) to carry
 that inverter. The multiplexers get buffered copies of TC so that TCB loads only
 the DIV flop. A debug run at tt 2.1 GHz then divided right, and the design bench
-(`signoff sim dev/div.toml div_tb --corner tt|ss|ff`, schematic) gave fmax_ghz =
+(`signoff sim benches/blocks.toml div_tb --corner tt,ss,ff`, schematic) gave fmax_ghz =
 3.3 at tt, 2.4 at ss (125 C, 1.71 V) and 4.0 at ff (-40 C, 1.89 V; the top of the
 bench's search grid), with N = 11 -> 9 exact at 1.2 GHz at ss and 2.4 GHz at ff.

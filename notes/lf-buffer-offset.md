@@ -13,6 +13,6 @@ balance.
 **Fix.** Mirror devices of the VP0 buffer at L = 2 (W doubled), of the pump's
 replica at L = 1.
 
-**Run.** `signoff sim dev/cp.toml lf_tb --corner tt` (schematic):
+**Run.** `signoff sim benches/blocks.toml lf_tb --corner tt` (schematic):
 vp0_offset_mv 9.4 → 4.96 (worst, at VI = 0.45 V). `cp_tb --corner tt`:
 dump_offset_mv 37 → 17.

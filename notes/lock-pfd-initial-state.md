@@ -19,5 +19,6 @@ bench already starts from. A reset input for the detector, held by the
 sequencer until the loop closes, is the design fix: it stands in the logic's
 description (pending key `rtl`).
 
-**Run.** `signoff sim dev/lockshort.toml lock --corner tt` (the lock bench cut
-to 300 ns), then `diag.sp` in its run folder with UP, DN and `xcpp` nodes saved.
+**Run.** `signoff sim signoff/kokloop.toml lock --corner tt`, at the time on a
+copy of the lock bench cut to 300 ns, then `diag.sp` in its run folder with UP,
+DN and `xcpp` nodes saved.

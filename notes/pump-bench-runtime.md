@@ -34,6 +34,6 @@ is skipped after each change and three are measured.
 a 20 ps step and `chgtol` 1e-16, 25 s with a 400 ps step and the default `chgtol`; bias settling run 52 s (largest node
 drift over its last four cycles 0.19 mV); one VI point (0.85 V, 13 cycles,
 offsets −40 and +40 ps) 94 s, net charge −1.596 / +1.871 fC a cycle, zero
-charge at −3.2 ps. The whole bench after the fix: `signoff sim dev/pump.toml
+charge at −3.2 ps. The whole bench after the fix: `signoff sim signoff/kokloop.toml
 pump --corner tt --samples 0 -j 1`, 26 ngspice runs, 599 s (ring operating
 point and Kp about 7 min of it), static_phase_error_ps 14.18, spur_dbc −62.65.

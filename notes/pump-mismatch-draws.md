@@ -1,6 +1,6 @@
 # pump bench: under mismatch the bias started from another sample's state
 
-**Symptom.** `signoff sim dev/pump.toml pump --corner tt` (schematic), which
+**Symptom.** `signoff sim signoff/kokloop.toml pump --corner tt` (schematic), which
 also ran the ten mismatch samples: every sample failed at its first VI point
 (0.45 V) with "measured cycles at one offset disagree by 15…20 ps". In
 sample 1 the integral pump's net charge at dt = −40 ps went −1.18, −0.87,

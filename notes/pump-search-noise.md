@@ -1,6 +1,6 @@
 # pump bench: the offset search stalled on the runs' numerical noise
 
-**Symptom.** `signoff sim dev/pump.toml pump --corner tt` (schematic), two
+**Symptom.** `signoff sim signoff/kokloop.toml pump --corner tt` (schematic), two
 attempts. First: the secant slope from the last two offsets (1…5 ps apart)
 came out at 24…41 µA at points where the pump carries about 33 µA, and at
 the lock point (VI 0.8963 V) negative: "the net charge does not rise with

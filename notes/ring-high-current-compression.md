@@ -17,7 +17,7 @@ B4 group carries about twice its share of the band current, and a B2 group
 was added) and the stage mirror is 4:1 with wide headers and footers. At tt
 25 C the low bands of each half span 30...45 %, but 31 of the 64 bands span
 under 25 % (least 14 %, band 63) and at -40 C the top bands span 10 % (vco
-bench, `signoff sim dev/ring.toml vco --corner tt --at temp=25` and the
-corner runs, schematic). Not met: the brief's 25 % in every band. The next step is to
+bench, `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25` and the
+corner runs, schematic). Not met: a span of 25 % in every band. The next step is to
 cap the stage current of the top codes (a smaller B4 leg with the top reached
 by a second MIM bit) so that no band works deep in compression.

@@ -3,7 +3,7 @@
 **Symptom.** After the retune for the heavier phase buffer input (below), the
 vco bench gave overlap_min_pct = -67 % at ss -40 C (band 31: 469...530 MHz,
 band 32 from 571 MHz) while tt 125 C had band 32 only 3 % above band 31 at
-VI = 0.45 V (runs: signoff sim dev/ring.toml vco --corner ss and --corner tt,
+VI = 0.45 V (runs: `signoff sim signoff/kokloop.toml vco --corner ss` and `--corner tt`,
 schematic). The same boundary moved by about 18 % between the two points.
 
 **Cause.** Band 31 is the low half's top (all band current, MIM in) and band 32

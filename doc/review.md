@@ -14,13 +14,13 @@ pending list (`signoff/pending`) under their own key.
 
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
-| R1 — Kvco count too coarse | divider: a gated 14-bit ripple counter on a TSPC ÷2 of CK, CALEN retimed inside by two static flops (`spice/div.sp`); the logic-bench case sweeping the model's gain 6:1 at N = 8, 12, 16 | counter built and counting exactly (100 ÷2 periods read 100, held, cleared) at tt, ss, ff; the logic, its case and the model's `gain_spread` not built yet | `signoff sim dev/div.toml div_tb --corner tt|ss|ff`, `cal_ok` = 1 |
+| R1 — Kvco count too coarse | divider: a gated 14-bit ripple counter on a TSPC ÷2 of CK, CALEN retimed inside by two static flops (`spice/div.sp`); the logic-bench case sweeping the model's gain 6:1 at N = 8, 12, 16 | counter built and counting exactly (100 ÷2 periods read 100, held, cleared) at tt, ss, ff; the logic, its case and the model's `gain_spread` not built yet | `signoff sim benches/blocks.toml div_tb --corner tt,ss,ff`, `cal_ok` = 1 |
 | R2 — bandwidth ignores the ripple pole and the PFD's sampling | loop.py over gain × Rp·Cp × delay in the model bench, agreement with the full H | not built yet (model). The bring-up loop's numbers on the full G(s): 2.04 MHz, 0.80 dB | `python3 benches/behavioural/loopnumbers.py` (calculation) |
 | R3 — ring range at the corners | vco bench at every corner and both temperature ends on the first ring, before the band table was frozen (four points of the first full table ran; its ff run did not finish), then on the ring as it stands | met at all six points: f_low 147.7…399.4 MHz (≤ 400; ff −40 °C is the tightest, 0.6 MHz of margin), f_high 1243…2207 MHz (≥ 800) | CI run, bench vco |
 | R4 — a band that misses the target | bands overlap ≥ 50 % at tt (vco bench); logic-bench cases (shifted table, target above the top band) | overlap 68.6 % at tt 25 °C (≥ 50 %), 51.7 % at tt −40 °C, 76.0 % at tt 125 °C, least 25.8 % (ss −40 °C) against the 10 % row; the band code is not monotonic at 31/32 when warm (notes: ring-code-monotonic); logic cases not built yet | CI run, bench vco; `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25` |
-| R5 — damping on two biases | VP0 a transistor buffer of VI (`spice/lf.sp`, offset ≤ 5.3 mV); Kp/K a width ratio in the ring (VP devices 2/3 of the VI devices) | Kp/K 0.390…0.402 at the 800 MHz point over all six points; the model's ζ from Kp and Ki at the VI ends not built yet | CI run, bench vco (`kp_ratio`); `signoff sim dev/cp.toml lf_tb` (offset) |
+| R5 — damping on two biases | VP0 a transistor buffer of VI (`spice/lf.sp`, offset ≤ 5.3 mV); Kp/K a width ratio in the ring (VP devices 2/3 of the VI devices) | Kp/K 0.390…0.402 at the 800 MHz point over all six points; the model's ζ from Kp and Ki at the VI ends not built yet | CI run, bench vco (`kp_ratio`); `signoff sim benches/blocks.toml lf_tb` (offset) |
 | R6 — divider tap loads stage 1 unevenly | no ninth buffer; every buffer has an OUTD tap, P0's into the divider, the other seven into `divtap`, a copy of the divider's input stage; phases bench without mismatch, all eight spacings | systematic spacing error 0.25 ps at tt (< 1 ps); the bench runs the ring, buffers, taps and lane loads, not yet the whole top (pending `phases-full-top`) | CI run, bench phases, tt |
-| R7 — lock declared from a count | PERR from the PFD (`spice/pfd.sp`): a registered flag set when one side outlasts a delay line; logic-bench cases | PERR built, window 340 ps at ff, 670 ps at ss, 470…480 ps at tt with mismatch (2 of 3 seeds); PERR low at the static phase error at tt, ss, ff; the logic not built yet | `signoff sim dev/pfd.toml pfd_tb`; pump bench `perr_at_lock` = 0 |
+| R7 — lock declared from a count | PERR from the PFD (`spice/pfd.sp`): a registered flag set when one side outlasts a delay line; logic-bench cases | PERR built, window 340 ps at ff, 670 ps at ss, 470…480 ps at tt with mismatch (2 of 3 seeds); PERR low at the static phase error at tt, ss, ff; the logic not built yet | `signoff sim benches/blocks.toml pfd_tb`; pump bench `perr_at_lock` = 0 |
 | R8 — PFD, pumps and bias power line | the lock bench prints each block's supply power beside `power_mw` | met: PFD 0.06, pumps 0.32, VP0 buffer 0.20, bias 0.32 mW: 0.91 mW against the 1.2 mW line; the loop 8.38 mW against 13.5 mW | CI run, bench lock, tt |
 | R9 — CI time | every CI run logs each bench run's wall time and the core count (`make check`, `tools/bench_times.py`); the README states the last full run's total | the CI run took 3522 s (59 min) on 8 cores: over the 30-minute aim. The lock at tt is 32 min of one thread and starts only when the pump's ten mismatch seeds (7…15 min each) have taken their slots; the loop at ss and ff (about an hour each) is left out of CI (pending `lock_corners`) | CI run log (`make check`) |
 
@@ -30,5 +30,5 @@ pending list (`signoff/pending`) under their own key.
 |---|---|---|---|
 | C1 — a band chosen at one temperature need not hold lock at the other end | frequency of the band chosen cold, at the same VI, hot | held: tt band 31 at VI 1.079 V gives 801.3 MHz at −40 °C and 720.7 MHz at 125 °C (−0.061 %/°C; the band tops out at 742 MHz hot); ff band 8 drifts −0.18 %/°C. Still open: pending `band-hold-over-temperature` | the ring's design runs (vco deck at tt and ff, −40 and 125 °C) |
 | C2 — writing N after start-up keeps the old band and trim | the rule "an accepted change of N clears lock and the re-search count and restarts at band search" and its logic-bench case | not built yet (the logic); the rule stands in pending `rtl` | — |
-| C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim dev/pfd.toml pfd_tb --corner ff|ss`; CI run, bench pump |
+| C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim benches/blocks.toml pfd_tb --corner ff,ss`; CI run, bench pump |
 | C4 — the half-cycle delay in G(s) overstates bandwidth | loop.py with H = G/(1+G*), G* the sampled sum, and the loop-gain target raised for margin at the low end | not built yet (loop.py); the rule stands in pending `model` | — |
