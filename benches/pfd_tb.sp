@@ -13,6 +13,7 @@ pfd_tb -- kokloop phase-frequency detector: reset pulse, output skew, gain, PERR
 *   lin_err_ps      worst |(UP - DN) mean width - offset| at +-50, +-200, +-1000 ps
 *   gain_ok         1 if lin_err_ps <= 10
 *   perr_window_ps  smallest |offset| that sets PERR, searched (50 ps, then 10 ps steps), smaller of both signs
+*                   (the run fails if PERR never sets on either side)
 *   power_uw        supply power at zero offset, 50 MHz
 *   freq_ok         1 if, with DIV at 45 MHz, UP's mean exceeds DN's by > 0.25 VDD
 
@@ -165,7 +166,6 @@ while sg < 2
   let const.found = 0
   let const.last_clean = 0
   let const.mag = 0
-  let const.win[sg] = 2e-9
   while found < 0.5
     let const.mag = mag + 50e-12
     if mag > 1.5e-9
@@ -200,6 +200,15 @@ while sg < 2
         let const.win[sg] = mag
       end
     end
+  end
+  * stop here: a PERR that never sets has no window to print
+  if found < 0.5
+    if sgn > 0
+      echo "ERROR: PERR never set with REF leading DIV by up to 1.5 ns"
+    else
+      echo "ERROR: PERR never set with DIV leading REF by up to 1.5 ns"
+    end
+    quit 1
   end
   let const.sg = sg + 1
 end

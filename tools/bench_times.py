@@ -1,31 +1,101 @@
 #!/usr/bin/env python3
-"""Print each bench run's wall time and the machine's core count (design
-review R9) from a signoff build folder: build/signoff/NAME/spec/BENCH/RUN/.
-
-A run's start is the time its command or deck file was written, its end the
-newest file in its folder. Exits non-zero when the folder holds no run.
-"""
-import glob
+"""Bench times of a signoff run"""
+import datetime
 import os
 import sys
 
-top = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kokloop"
-runs = sorted(glob.glob(os.path.join(top, "spec", "*", "*")))
-runs = [r for r in runs if os.path.isdir(r)]
-if not runs:
-    print("bench times: no bench run under %s" % top)
-    sys.exit(1)
-cores = os.cpu_count()
-total = {}
-for r in runs:
-    files = [os.path.join(r, f) for f in os.listdir(r)]
-    starts = [os.path.getmtime(f) for f in files
-              if os.path.basename(f) in ("command.log.cmd", "run.log.cmd", "run.sp", "header.spice")]
+BUDGET_MINUTES = 200.0
+RUN_LIMIT_MINUTES = 40.0
+START_FILES = ("run.log.cmd", "command.log.cmd")
+
+
+class ReportError(Exception):
+    pass
+
+
+def unreadable(error):
+    raise ReportError("cannot read %s: %s" % (error.filename, error.strerror))
+
+
+def run_folders(top):
+    """Every folder spec/BENCH/RUN below top.
+
+    A planted fault holds a whole signoff run of its own, so its runs lie
+    deeper, below faults/NAME/run/spec. The fault's own folder is no run."""
+    found = []
+    for folder, subfolders, _ in os.walk(top, onerror=unreadable):
+        if os.path.basename(os.path.dirname(os.path.dirname(folder))) == "spec":
+            found.append(folder)
+            subfolders[:] = []
+    return found
+
+
+def run_time(folder):
+    """Start and end of one run, in seconds since the epoch.
+
+    signoff writes the command file just before it starts the run, and the
+    run's last write is its end."""
+    try:
+        starts = [os.path.getmtime(os.path.join(folder, name))
+                  for name in os.listdir(folder) if name in START_FILES]
+        ends = [os.path.getmtime(os.path.join(inner, name))
+                for inner, _, files in os.walk(folder, onerror=unreadable) for name in files]
+    except OSError as error:
+        unreadable(error)
     if not starts:
-        continue
-    t0, t1 = min(starts), max(os.path.getmtime(f) for f in files)
-    bench, run = r.split(os.sep)[-2:]
-    total[bench] = total.get(bench, 0) + (t1 - t0)
-    print("bench time: %-8s %-24s %7.0f s (one ngspice thread; %d cores shared)" % (bench, run, t1 - t0, cores))
-for b, s in sorted(total.items()):
-    print("bench time: %-8s all runs %7.0f s of simulation" % (b, s))
+        raise ReportError("run folder %s holds no %s" % (folder, " or ".join(START_FILES)))
+    return min(starts), max(ends)
+
+
+def read_runs(top):
+    if not os.path.isdir(top):
+        raise ReportError("no signoff folder %s" % top)
+    runs = []
+    for folder in run_folders(top):
+        start, end = run_time(folder)
+        runs.append((start, end, os.path.relpath(folder, top)))
+    if not runs:
+        raise ReportError("no bench run under %s" % top)
+    return sorted(runs)
+
+
+def main(argv):
+    top = argv[1] if len(argv) > 1 else "build/signoff/kokloop"
+    print("bench times: %s" % top, flush=True)
+    try:
+        runs = read_runs(top)
+    except ReportError as error:
+        print("bench times: %s" % error)
+        return 1
+
+    # list the runs in order of start
+    first = runs[0][0]
+    totals = {}
+    print("  start (UTC)          after (min)  wall (min)  run")
+    for start, end, label in runs:
+        stamp = datetime.datetime.fromtimestamp(start, datetime.timezone.utc)
+        minutes = (end - start) / 60
+        print("  %s  %11.1f  %10.1f  %s"
+              % (stamp.strftime("%Y-%m-%d %H:%M:%S"), (start - first) / 60, minutes, label))
+        bench = label.split(os.sep)[-2]
+        totals[bench] = totals.get(bench, 0.0) + minutes
+
+    # sum the core time, one ngspice thread a run
+    total = sum(totals.values())
+    print("bench times: %d run%s, %.1f core-minutes" % (len(runs), "" if len(runs) == 1 else "s", total))
+    for bench in sorted(totals):
+        print("bench times: %-12s %7.1f core-minutes" % (bench, totals[bench]))
+    print("bench times: %d cores on this machine" % os.cpu_count())
+
+    # report the limits, which the pending list tracks, without failing
+    for start, end, label in runs:
+        if (end - start) / 60 > RUN_LIMIT_MINUTES:
+            print("bench times: %s took %.1f min, over the %.0f-minute limit of one run"
+                  % (label, (end - start) / 60, RUN_LIMIT_MINUTES))
+    if total > BUDGET_MINUTES:
+        print("bench times: %.1f core-minutes, over the %.0f core-minute budget" % (total, BUDGET_MINUTES))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

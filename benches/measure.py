@@ -1,0 +1,188 @@
+"""Measurements of the signoff benches"""
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- readers
+def read_wrdata(path):
+    """ngspice wrdata written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError("no data file %s" % path)
+    with open(path) as f:
+        names = f.readline().split()
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError("%s has no header row of vector names" % path)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise MeasureError("%s holds an unreadable row: %s" % (path, e))
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError("%s has %d rows of %d columns for %d names"
+                           % (path, data.shape[0], data.shape[1], len(names)))
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s holds a value that is not finite" % path)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError("%s: time runs backwards" % path)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def read_raw(path):
+    """ngspice binary raw file of a transient (real vectors), names in lower case."""
+    if not os.path.exists(path):
+        raise MeasureError("no raw file %s" % path)
+    with open(path, "rb") as f:
+        data = f.read()
+    i = data.find(b"Binary:\n")
+    if i < 0:
+        raise MeasureError("%s is not a binary raw file" % path)
+    head = data[:i].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    in_vars = False
+    for line in head:
+        if line.startswith("Flags:") and "complex" in line:
+            raise MeasureError("%s holds complex data" % path)
+        try:
+            if line.startswith("No. Variables:"):
+                nvar = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                in_vars = True
+            elif in_vars and line.strip():
+                names.append(line.split()[1].lower())
+        except (ValueError, IndexError):
+            raise MeasureError("unreadable raw header line %r in %s" % (line, path))
+    if nvar is None or npts is None or nvar < 1 or len(names) != nvar:
+        raise MeasureError("unreadable raw header in %s" % path)
+
+    # Read only the first plot's values: a cut file or a second plot after
+    # them leaves a length that is not a whole number of values.
+    body = data[i + 8:]
+    if npts < 2 or len(body) < 8 * nvar * npts:
+        raise MeasureError("short raw file %s" % path)
+    arr = np.frombuffer(body, dtype=np.float64, count=nvar * npts).reshape(npts, nvar)
+    if not np.all(np.isfinite(arr)):
+        raise MeasureError("%s holds a value that is not finite" % path)
+    if names[0] != "time":
+        raise MeasureError("%s is not a transient (first vector %s)" % (path, names[0]))
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+# ------------------------------------------------------------------ edges
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("crossings need two equal vectors of two points or more")
+    a, b = v[:-1] - level, v[1:] - level
+    if rising:
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    else:
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def pair_errors(tref, tdiv, period):
+    """DIV minus REF for each REF edge, paired with the DIV edge nearest it.
+
+    Positive: DIV lags REF. A REF edge with no DIV edge within half a period
+    (a slipped or missing cycle) is an error, not a large figure."""
+    tref = np.asarray(tref, dtype=float)
+    tdiv = np.asarray(tdiv, dtype=float)
+    if tref.size == 0 or tdiv.size == 0:
+        raise MeasureError("no REF or no DIV edge to pair")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError("no reference period (%g s) to pair edges in" % period)
+    j = np.clip(np.searchsorted(tdiv, tref), 1, tdiv.size - 1) if tdiv.size > 1 else np.zeros(tref.size, int)
+    if tdiv.size > 1:
+        left, right = tdiv[j - 1], tdiv[j]
+        near = np.where(abs(left - tref) <= abs(right - tref), left, right)
+    else:
+        near = np.full(tref.size, tdiv[0])
+    err = near - tref
+    bad = np.nonzero(abs(err) >= period / 2)[0]
+    if bad.size:
+        raise MeasureError("REF edge %d at %.4g s has no DIV edge within half a period"
+                           % (bad[0], tref[bad[0]]))
+    return err
+
+
+def held_from(err, limit, hold):
+    """First index from which `hold` errors in a row lie within +-limit, or None."""
+    err = np.asarray(err, dtype=float)
+    if hold < 1:
+        raise MeasureError("a hold of %r cycles holds nothing" % hold)
+
+    # check every error, also those after the hold is met
+    bad = np.nonzero(~np.isfinite(err))[0]
+    if bad.size:
+        raise MeasureError("phase error %d is not finite" % bad[0])
+
+    run = 0
+    for i, e in enumerate(err):
+        run = run + 1 if abs(e) <= limit else 0
+        if run == hold:
+            return i - hold + 1
+    return None
+
+
+def slope(x, y):
+    """Least-squares slope of y over x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size or np.ptp(x) == 0:
+        raise MeasureError("a slope needs two distinct points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a slope through a point that is not finite")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+# ------------------------------------------------------- charge and ripple
+def integral(t, y, a, b):
+    """Trapezoid integral of y over [a, b], y interpolated at both ends."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.shape != y.shape:
+        raise MeasureError("an integral needs two equal vectors of two points or more")
+    if not (t[0] <= a < b <= t[-1]):
+        raise MeasureError("integral over %.4g...%.4g s lies outside the run %.4g...%.4g s"
+                           % (a, b, t[0], t[-1]))
+    i0, i1 = np.searchsorted(t, a, side="right"), np.searchsorted(t, b, side="left")
+    tt = np.concatenate(([a], t[i0:i1], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[i0:i1], [np.interp(b, t, y)]))
+    q = float(np.trapezoid(yy, tt))
+    if not math.isfinite(q):
+        raise MeasureError("integral over %.4g...%.4g s is not finite" % (a, b))
+    return q
+
+
+def fundamental(t, y, a, freq, points=4000):
+    """Amplitude of y's component at freq over the one period from a."""
+    t = np.asarray(t, dtype=float)
+    if not (freq > 0 and math.isfinite(freq)):
+        raise MeasureError("no frequency (%g Hz) to take a fundamental at" % freq)
+    b = a + 1.0 / freq
+    if not (t[0] <= a and b <= t[-1]):
+        raise MeasureError("the period %.4g...%.4g s lies outside the run" % (a, b))
+    ts = a + (b - a) * np.arange(points) / points
+    ys = np.interp(ts, t, y)
+    if not np.all(np.isfinite(ys)):
+        raise MeasureError("the period %.4g...%.4g s holds a value that is not finite" % (a, b))
+    ys = ys - ys.mean()
+    return float(2 * abs(np.mean(ys * np.exp(-2j * math.pi * freq * (ts - a)))))
+
+
+def spur_dbc(df1, fref):
+    """Reference sideband of narrow-band FM whose frequency deviation at fref
+    has amplitude df1: beta = df1/fref, each sideband beta/2 of the carrier."""
+    if not (df1 > 0 and math.isfinite(df1)) or not (fref > 0 and math.isfinite(fref)):
+        raise MeasureError("no frequency deviation at fref (%g Hz): the spur was not measured" % df1)
+    return 20 * math.log10(df1 / (2 * fref))
