@@ -7,9 +7,9 @@ phases -- eight-phase spacing at the lane loads at 800 MHz, untrimmed
 * Operating point: VP = VI (the VP0 buffer holds them together in the loop).
 * The band is .param band, or (band = -1) the code whose frequency at
 * VI = 0.85 V is nearest 800 MHz, found by a binary search on the code
-* (frequency is monotonic in it); then VI is found by bisection within the
-* usable 0.45...1.25 V so that the ring runs at 800 MHz (+-0.5 %), and one
-* long run is measured.
+* (frequency is monotonic in it); then VI is found by a secant search within
+* the usable 0.45...1.25 V (frequency rises with VI) so that the ring runs at
+* 800 MHz (+-0.5 %, held by the measured run itself), and one run is measured.
 * Phases P0...P7 = S1P S2P S3P S4P S1N S2N S3N S4N, buffer k has INP = Pk,
 * INN = its complement. Edges are taken at each lane's far end (xlk.far, the
 * sampler clock inputs), rising, at VDD/2.
@@ -102,6 +102,16 @@ let a = v(pband)
 set band = "$&a"
 let a = v(vdd_ring)/2
 set vh = "$&a"
+* Every search run starts from the same kick as the measured run and takes
+* its period after 10 ns. The kick moves the bias lines VBP and VBN, which
+* settle with a time constant of about 3 ns, and until then the ring runs up
+* to 4 % fast. The 15 ps step (50 a cycle up to 1.3 GHz) keeps a search
+* run's period within 0.1 % of the measured run's, where 25 ps reads up to
+* 0.3 % slow.
+
+* frequency at 0.85 V in the chosen band, 0 until measured
+set f85 = 0
+
 * ---- band: binary search on the code at VI = 0.85 V (when band = -1) ----
 * invariant: f(blo) <= 800 MHz < f(bhi); the nearer of the two is kept
 if $band lt 0
@@ -120,14 +130,14 @@ if $band lt 0
       let bvolt = 2*$vh*bit
       alter $vb dc = $&bvolt
     end
-    tran 5p 20n
+    tran 15p 15n
     let m_ta = -1
     let m_tb = -1
-    meas tran m_ta when v(s1p)=$vh rise=2 td=3n
-    meas tran m_tb when v(s1p)=$vh rise=3 td=3n
+    meas tran m_ta when v(s1p)=$vh rise=1 td=10n
+    meas tran m_tb when v(s1p)=$vh rise=2 td=10n
     let badm = (m_ta lt 0) + (m_tb lt 0)
     if badm gt 0
-      echo "ERROR: the ring does not run in band $bmid at VI = 0.85 V"
+      echo "ERROR: no period of S1P between 10 and 15 ns in band $bmid at VI = 0.85 V (stopped, or under 400 MHz)"
       quit 1
     end
     let f = 1/(m_tb - m_ta)
@@ -144,8 +154,10 @@ if $band lt 0
   let dhi = abs($fhi - 800e6)
   if dlo lt dhi
     set band = $blo
+    set f85 = $flo
   else
     set band = $bhi
+    set f85 = $fhi
   end
 end
 * set the band's bits
@@ -157,68 +169,111 @@ foreach vb vb0 vb1 vb2 vb3 vb4 vb5
   alter $vb dc = $&bvolt
 end
 echo "band = $band"
+* ---- VI (= VP): secant search for 800 MHz; frequency rises with VI ----
+* Runs in order: the top of VI's range (it must reach 800 MHz, else stop at
+* once), 0.85 V when the band search has not measured it, then the secant
+* through the last two points, held within lo...hi. The search stops within
+* 0.2 % of 800 MHz so that the measured run lands within 0.5 %.
+set va = 0.85
+set fa = $f85
+set vb = $hi
+set fb = 0
+set vsel = -1
 set it = 0
-set fq = 0
-set vmid = 0
-* ---- the top of VI's range must reach 800 MHz, else stop at once ----
-alter vvi dc = $hi
-tran 5p 14n
-let m_ta = -1
-let m_tb = -1
-meas tran m_ta when v(s1p)=$vh rise=1 td=3n
-meas tran m_tb when v(s1p)=$vh rise=4 td=3n
-let badm = (m_ta lt 0) + (m_tb lt 0)
-if badm gt 0
-  echo "ERROR: the ring does not run at VI = $hi V"
-  quit 1
-end
-let f = 3/(m_tb - m_ta)
-echo "search: VI = $hi V, f = $&f Hz"
-if f lt 796e6
-  echo "ERROR: band $band reaches only $&f Hz at VI = $hi V"
-  quit 1
-end
-* ---- bisection on VI (= VP) for 800 MHz; frequency rises with VI ----
-while $it lt 12
-  let vm = ($lo + $hi)/2
-  set vmid = "$&vm"
-  alter vvi dc = $vmid
-  tran 5p 14n
+while $it lt 10
+  * choose the next VI
+  if $it eq 0
+    set vnext = $hi
+  else
+    if $fa eq 0
+      set vnext = 0.85
+    else
+      let slope = ($fb - $fa)/($vb - $va)
+      if slope le 0
+        echo "ERROR: the frequency does not rise with VI in band $band ($va V: $fa Hz, $vb V: $fb Hz)"
+        quit 1
+      end
+      let vn = $vb + (800e6 - $fb)/slope
+      if vn lt $lo
+        let vn = $lo
+      end
+      if vn gt $hi
+        let vn = $hi
+      end
+      set vnext = "$&vn"
+      * a secant held at the range's end onto the last run makes no progress
+      let dv = abs($vnext - $vb)
+      if dv lt 1e-6
+        let ferr = abs($fb/800e6 - 1)
+        if ferr lt 0.005
+          set vsel = $vb
+          break
+        end
+        echo "ERROR: no VI in $lo ... $hi V gives 800 MHz in band $band ($vb V: $fb Hz)"
+        quit 1
+      end
+    end
+  end
+  * run and measure one period
+  alter vvi dc = $vnext
+  tran 15p 15n
   let m_ta = -1
   let m_tb = -1
-  meas tran m_ta when v(s1p)=$vh rise=1 td=3n
-  meas tran m_tb when v(s1p)=$vh rise=4 td=3n
+  meas tran m_ta when v(s1p)=$vh rise=1 td=10n
+  meas tran m_tb when v(s1p)=$vh rise=2 td=10n
   let badm = (m_ta lt 0) + (m_tb lt 0)
   if badm gt 0
-    echo "ERROR: the ring does not run at VI = $vmid V"
+    echo "ERROR: no period of S1P between 10 and 15 ns at VI = $vnext V (stopped, or under 400 MHz)"
     quit 1
   end
-  let f = 3/(m_tb - m_ta)
-  set fq = "$&f"
-  echo "search: VI = $vmid V, f = $fq Hz"
+  let f = 1/(m_tb - m_ta)
+  echo "search: VI = $vnext V, f = $&f Hz"
+  if $it eq 0
+    if f lt 796e6
+      echo "ERROR: band $band reaches only $&f Hz at VI = $hi V"
+      quit 1
+    end
+  end
   let ferr = abs(f/800e6 - 1)
-  if ferr lt 0.005
+  if ferr lt 0.002
+    set vsel = $vnext
     break
   end
-  if f gt 800e6
-    set hi = $vmid
+  * keep the last two points
+  if $it eq 0
+    set fb = "$&f"
+    if $fa ne 0
+      let ferr = abs($fa/800e6 - 1)
+      if ferr lt 0.002
+        set vsel = $va
+        break
+      end
+    end
   else
-    set lo = $vmid
+    if $fa eq 0
+      set fa = "$&f"
+    else
+      set va = $vb
+      set fa = $fb
+      set vb = $vnext
+      set fb = "$&f"
+    end
   end
   let itn = $it + 1
   set it = "$&itn"
 end
-let ferr = abs($fq/800e6 - 1)
-if ferr gt 0.02
-  echo "ERROR: no VI in the search range gives 800 MHz in band $band"
+if $vsel lt 0
+  echo "ERROR: the VI search did not come within 0.2 % of 800 MHz in band $band in 10 runs"
   quit 1
 end
 * ---- the measured run at that VI: settle 12 ns, then four cycles ----
-alter vvi dc = $vmid
-tran 1p 20n
+* A 3 ps step gives the spacings within 0.01 ps of a 1 ps step.
+echo "measured run: VI = $vsel V"
+alter vvi dc = $vsel
+tran 3p 18.5n
 let vdd_v = v(vdd_buf)[0]
 let vh = 0.5*vdd_v
-let vi_v = $vmid
+let vi_v = $vsel
 let s01 = 0
 let s12 = 0
 let s23 = 0
@@ -265,6 +320,12 @@ if bad gt 0
 end
 let tper = (s01 + s12 + s23 + s34 + s45 + s56 + s67 + s70)/4
 let f_mhz = 1e-6/tper
+* the measured run itself must lie within 0.5 % of 800 MHz
+let ferr = abs(f_mhz/800 - 1)
+if ferr gt 0.005
+  echo "ERROR: the measured run is at $&f_mhz MHz at VI = $vsel V, more than 0.5 % from 800 MHz"
+  quit 1
+end
 let sp01_ps = 1e12*s01/4
 let sp12_ps = 1e12*s12/4
 let sp23_ps = 1e12*s23/4
