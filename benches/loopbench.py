@@ -1,32 +1,29 @@
-"""Shared machinery of the closed-loop benches (lock, and the bring-up runs).
-
-The whole loop is the top level spice/kokloop.sp with eight lane loads. At a
-corner the bench first finds its own operating point from short ring runs (the
-band whose range holds 800 MHz, the integral-port voltage VI that gives it,
-and the ring gain K there), sets both pump trims from K as the logic's trim
-would (TRIM = T*N/dc, dc proportional to K), presets VI and VP to the lock
-voltage, and then closes the loop with a chosen phase error.
-
-Every figure comes from a simulation made in the same run folder.
-"""
+"""Closed-loop bench machinery"""
 import math
 import os
 import re
 import subprocess
-import sys
 import time
-
-import numpy as np
 
 ROOT = os.getcwd()
 FREF = 50e6
 NDIV = 16
 FOUT = FREF * NDIV
-# Plan's loop targets (architecture, "Loop and the technique"): fn = 0.5 MHz,
-# zeta = 1.4 with C1 = 60 pF; the pump trim that gives them at the reference
-# ring gain K0 with IREF_I = 10 uA. A ring of gain K gets TRIM0 * K0 / K.
+# Design trim: fn = 0.5 MHz and zeta = 1.4 with C1 = 60 pF at the reference
+# ring gain K0 and IREF_I = 10 uA. A ring of gain K gets TRIM0 * K0 / K.
 K0_HZ_PER_V = 300e6
 TRIM0 = 51
+
+# Largest step of the ring and loop runs: 50 a ring period. The ring runs
+# take the loop runs' step and solver options too, since both move the
+# ring's frequency by a few tenths of a percent.
+STEP = 25e-12
+
+# Ring runs: settled periods measured, after the first ones skipped; a short
+# run first, a long one only for the slow bands
+RING_SKIP = 10
+RING_PERIODS = 8
+RING_TSTOP = (30e-9, 90e-9)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -38,6 +35,11 @@ set ngbehavior=hsa
 
 class BenchError(Exception):
     pass
+
+
+def say(text):
+    """Progress, flushed at once so that a run cut short still shows it."""
+    print(text, flush=True)
 
 
 def env(name, default=None):
@@ -65,6 +67,10 @@ class Loop:
             f.write(SPICEINIT)
         self.runs = 0
         self.seconds = 0.0
+        self._fcache = {}
+        # KLU is the faster solver here; stand-ins (bring-up only) leave nodes
+        # that KLU cannot take an initial condition on
+        self.options = "bypass=1" if self.swap else "klu bypass=1"
 
     # ---------------------------------------------------------------- decks
     def top_file(self):
@@ -80,13 +86,28 @@ class Loop:
         open(dst, "w").write(text)
         return dst
 
-    def includes(self):
+    def includes(self, top=True):
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
         for inc in self.extra:
             lines.append(".include %s" % os.path.join(ROOT, inc))
-        lines.append(".include %s" % self.top_file())
-        lines.append(".include %s" % os.path.join(ROOT, "benches", "cells", "lane_load.sp"))
+        if top:
+            lines.append(".include %s" % self.top_file())
+            lines.append(".include %s" % os.path.join(ROOT, "benches", "cells", "lane_load.sp"))
         return "\n".join(lines)
+
+    def instances(self, names):
+        """The top level's own instance lines of the named blocks, so that a
+        bench's partial loop is wired exactly as the top level is."""
+        text = open(self.top_file()).read().replace("\n+", " ")
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower() in names:
+                found[words[0].lower()] = line
+        missing = [n for n in names if n not in found]
+        if missing:
+            raise BenchError("the top level has no instance %s" % ", ".join(missing))
+        return "\n".join(found[n] for n in names)
 
     def sources(self, code, trim, en, rstb_t, ref_td, vctl=None, preset=0):
         """Supplies (one source per top supply, for block power), controls as
@@ -130,7 +151,9 @@ class Loop:
 """ + "\n".join("xl%d p%d vdd_lane 0 lane_load" % (i, i) for i in range(8))
 
     # ------------------------------------------------------------ running
-    def ngspice(self, name, deck):
+    def ngspice(self, name, deck, may_fail=()):
+        """Run a deck; any error voids it, except a failed measure named in
+        may_fail, whose figure the caller then finds missing."""
         path = os.path.join(self.dir, name + ".sp")
         log = os.path.join(self.dir, name + ".log")
         with open(path, "w") as f:
@@ -141,7 +164,10 @@ class Loop:
                            stdout=open(log, "w"), stderr=subprocess.STDOUT)
         self.seconds += time.time() - t0
         text = open(log).read()
-        if r.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+        checked = text
+        for m in may_fail:
+            checked = re.sub(r"(?im)^\s*error: measure\s+%s\s.*$" % m, "", checked)
+        if r.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", checked):
             raise BenchError("ngspice failed in %s (see %s)" % (name, log))
         return text
 
@@ -156,16 +182,61 @@ class Loop:
     def master(self, block):
         return self.swap.get(block, block)
 
-    def ring_freq(self, code, v):
+    def ring_freq(self, code, vi, vp=None):
         """Frequency of the ring with its loads as in the loop (eight phase
         buffers, lane loads, P0's tap into a divider-input dummy and the others
-        into theirs) at band `code` and VI = VP = v: the vco bench's set-up,
-        VP tied to VI as VP0 holds it."""
-        key = (code, round(v, 4))
-        cache = getattr(self, "_fcache", {})
-        self._fcache = cache
-        if key in cache:
-            return cache[key]
+        into theirs) at band `code`, VI = vi and VP = vp (VP = VI when vp is
+        None, as VP0 holds it in the loop)."""
+        vp = vi if vp is None else vp
+        key = (code, round(vi, 4), round(vp, 4))
+        if key in self._fcache:
+            return self._fcache[key]
+        f = None
+        for tstop in RING_TSTOP:
+            text = self.ngspice("ring_c%d_vi%04d_vp%04d" % (code, int(round(vi * 1000)), int(round(vp * 1000))),
+                                self.ring_deck(code, vi, vp, tstop), may_fail=("t1", "t2"))
+            m = re.findall(r"(?m)^fmhz = ([-+0-9.eE]+)", text)
+            if m:
+                f = float(m[-1]) * 1e6
+                break
+        if f is None or not (f > 0 and math.isfinite(f)):
+            raise BenchError("the ring gives no %d settled periods in %g ns (code %d, VI %.3f V, VP %.3f V)"
+                             % (RING_PERIODS, RING_TSTOP[-1] * 1e9, code, vi, vp))
+        self._fcache[key] = f
+        return f
+
+    def port_caps(self, code, v, freq=1e6):
+        """Capacitance of the ring's VI and VP ports at band code, VI = VP = v,
+        from an ac run of the ring at its operating point."""
+        vdd = self.vdd
+        bits = "\n".join("VB%d b%d 0 %g" % (i, i, vdd if (code >> i) & 1 else 0) for i in range(6))
+        deck = """* ring control-port capacitance, code %d, VI = VP = %.4f V
+%s
+VDD vdd 0 %g
+VCI vi 0 dc %.5f ac 1
+VCP vp 0 dc %.5f
+%s
+xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
+.control
+ac lin 1 %g %g
+let cvi = -imag(i(vci))/(2*pi*%g)
+echo "cvi = $&cvi"
+alter vci ac = 0
+alter vcp ac = 1
+ac lin 1 %g %g
+let cvp = -imag(i(vcp))/(2*pi*%g)
+echo "cvp = $&cvp"
+.endc
+.end
+""" % (code, v, self.includes(top=False), vdd, v, v, bits, self.master("ring"),
+            freq, freq, freq, freq, freq, freq)
+        text = self.ngspice("ports_c%d_v%04d" % (code, int(round(v * 1000))), deck)
+        cvi, cvp = self.figure(text, "cvi"), self.figure(text, "cvp")
+        if not (0 < cvi < 10e-12 and 0 < cvp < 10e-12):
+            raise BenchError("implausible ring port capacitances: VI %.3g F, VP %.3g F" % (cvi, cvp))
+        return cvi, cvp
+
+    def ring_deck(self, code, vi, vp, tstop):
         vdd = self.vdd
         bits = "\n".join("VB%d b%d 0 %g" % (i, i, vdd if (code >> i) & 1 else 0) for i in range(6))
         phases = ["s1p", "s2p", "s3p", "s4p", "s1n", "s2n", "s3n", "s4n"]
@@ -173,48 +244,78 @@ class Loop:
         bufs = "\n".join("xb%d %s %s p%d t%d vdd 0 %s\nxl%d p%d vdd 0 lane_load\nxd%d t%d vdd 0 %s"
                          % (i, phases[i], comp[i], i, i, self.master("phbuf"), i, i, i, i,
                             self.master("divtap")) for i in range(8))
-        deck = """* ring operating point, code %d, VI = VP = %.4f V
+        first = RING_SKIP + 1
+        last = RING_SKIP + 1 + RING_PERIODS
+        # The ring's swing and bias settle over its first ten periods after
+        # the kick: measure after them, else VI0 comes out several mV low.
+        return """* ring operating point, code %d, VI = %.4f V, VP = %.4f V
 .include %s
 .include %s
 %s
 .include %s
-.option method=trap
+.option method=trap %s
 VDD vdd 0 %g
-VC vi 0 %.5f
+VCI vi 0 %.5f
+VCP vp 0 %.5f
 %s
-xring vi vi b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
+xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
 %s
 .ic v(s1p)=0 v(s1n)=%g
-.tran 20p 80n 0 20p
+.tran %g %g 0 %g
 .control
 run
-meas tran t1 when v(p0)=%g rise=5
-meas tran t2 when v(p0)=%g rise=9
-let fmhz = 4/(t2-t1)/1e6
-echo "fmhz = $&fmhz"
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(p0)=%g rise=%d
+meas tran t2 when v(p0)=%g rise=%d
+if (t1 > 0) & (t2 > t1)
+  let fmhz = %d/(t2-t1)/1e6
+  echo "fmhz = $&fmhz"
+end
 .endc
 .end
-""" % (code, v, self.header, self.netlist,
+""" % (code, vi, vp, self.header, self.netlist,
             "\n".join(".include %s" % os.path.join(ROOT, i) for i in self.extra),
-            os.path.join(ROOT, "benches", "cells", "lane_load.sp"),
-            vdd, v, bits, self.master("ring"), bufs, vdd, vdd / 2, vdd / 2)
-        text = self.ngspice("ring_c%d_v%04d" % (code, int(round(v * 1000))), deck)
-        f = self.figure(text, "fmhz") * 1e6
-        cache[key] = f
-        return f
+            os.path.join(ROOT, "benches", "cells", "lane_load.sp"), self.options,
+            vdd, vi, vp, bits, self.master("ring"), bufs, vdd, STEP, tstop, STEP,
+            vdd / 2, first, vdd / 2, last, RING_PERIODS)
 
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses `level` (linear interpolation)."""
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
-    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+def operating_point(loop, v_mid=0.85, v_lo=0.45, v_hi=1.25, dv=0.04, tol_hz=0.5e6):
+    """Band whose range holds 800 MHz nearest VI's middle, the lock voltage
+    VI0 there and the ring gain K (both ports moved together)."""
+    # Bisect on the band at mid VI, then keep the nearer of the last two. A
+    # target outside the bands ends on an end band, whose secant then fails.
+    lo, hi = 0, 63
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if loop.ring_freq(mid, v_mid) <= FOUT:
+            lo = mid
+        else:
+            hi = mid
+    best = min((lo, hi), key=lambda c: abs(loop.ring_freq(c, v_mid) - FOUT))
+
+    # secant on VI for 800 MHz in that band
+    v0, f0 = v_mid, loop.ring_freq(best, v_mid)
+    v1 = v_mid + (0.1 if f0 < FOUT else -0.1)
+    f1 = loop.ring_freq(best, v1)
+    for _ in range(5):
+        if f1 == f0:
+            raise BenchError("ring frequency does not move with VI in band %d" % best)
+        v2 = min(max(v1 + (FOUT - f1) * (v1 - v0) / (f1 - f0), v_lo), v_hi)
+        f2 = loop.ring_freq(best, v2)
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 - FOUT) < tol_hz:
+            break
+    if abs(f1 - FOUT) > 4e6:
+        raise BenchError("band %d does not reach 800 MHz within VI %.2f...%.2f V (%.1f MHz at %.3f V)"
+                         % (best, v_lo, v_hi, f1 / 1e6, v1))
+    k = (loop.ring_freq(best, v1 + dv) - loop.ring_freq(best, v1 - dv)) / (2 * dv)
+    if not k > 0:
+        raise BenchError("ring gain K = %g Hz/V at the lock point is not positive" % k)
+    return best, v1, k
 
 
-def read_wrdata(path):
-    """ngspice wrdata with wr_singlescale and wr_vecnames: a header row of
-    names, then columns."""
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {n: data[:, i] for i, n in enumerate(names)}
+def lock_trim(k_hz_per_v):
+    """Both pumps' TRIM for a ring of gain K, as the logic's trim sets it."""
+    return int(min(127, max(16, round(TRIM0 * K0_HZ_PER_V / k_hz_per_v))))

@@ -36,36 +36,64 @@ Every figure names the run that made it and what it comes from. All are from
 schematics with estimated wire loads (no block is drawn yet); none is from the
 model or an extracted layout.
 
-The last full run: `.ci/run` (`make check`) in a clean clone of commit 9c187b2,
-2026-12-21 from 21:34 UTC, 3522 s (59 min) on 8 cores against the 30-minute aim
-("CI run" below; each bench run's wall time is in its log: the lock at tt 32 min,
-each pump run 7…15 min, each phases run 3…5 min, each vco run 2…4 min). It ended
-SIGNOFF FAIL on one item only: `static_phase_error_mismatch`, whose bench gave no
-value on 4 of 10 seeds, was not yet in the pending list; the list now carries it,
-and every other failing item of that run stands there (checked item by item
-against the run's report). A full run of the list as it now stands was not made
-in this session.
+Figures come from the runs of the benches as they now stand, each named in the
+table (`signoff sim signoff/kokloop.toml BENCH --corner C`, 2026-12-22 and 23,
+schematic); the oscillator bench is unchanged since the clean-clone CI run of
+commit 9c187b2 (2026-12-21), which its figures come from. CI now runs the lock
+at tt in the specification's two-run form (see "Lock" below); the whole
+transistor loop runs with `make lock`.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| range_low (vco) | ≤ 400 MHz | 399.4 MHz at the worst point (ff, −40 °C); 147.7 … 399.4 MHz over tt, ss, ff at −40 and 125 °C | CI run, bench vco |
-| range_high (vco) | ≥ 800 MHz | 1243 MHz at the worst point (ss, 125 °C); up to 2207 MHz | CI run, bench vco |
-| band_overlap (vco) | ≥ 10 % | 25.8 % at the worst point (ss, −40 °C) | CI run, bench vco |
-| phase_spacing (phases) | ≤ 8 ps | 0.36 ps at the worst corner (ss); 0.25 ps at tt, 0.002 ps at ff | CI run, bench phases |
-| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **missed: 8.24 ps** (seed 9; ten seeds 3.49 … 8.24 ps) — pending | CI run, bench phases |
-| static_phase_error (pump) | ≤ 150 ps | 28.8 ps at the worst corner (ss); 14.2 ps at tt, 24.9 ps at ff | CI run, bench pump |
-| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **not measured on 4 of 10 seeds** (the bench's own consistency check trips); the six that ran give 11.4 … 82.9 ps — pending | CI run, bench pump |
-| spur (pump) | ≤ −32 dBc | −62.7 dBc at the worst corner (tt); −63.9 dBc at ss, −69.4 dBc at ff | CI run, bench pump |
-| lock_typical (lock) | ≤ 100 ps | 42.1 ps: every block on transistors, band 34, VI0 0.882 V, K 312 MHz/V, trim 49, started 1.69 ns off, run to 1.5 µs | CI run, bench lock |
-| power (lock) | ≤ 13.5 mW | 8.38 mW, locked at 800 MHz, lane loads included | CI run, bench lock |
-| lock_corners (lock) | ≤ 100 ps | not run in CI (about an hour a corner): pending | — |
+| range_low (vco) | ≤ 400 MHz | 399.4 MHz at the worst point (ff, −40 °C); 147.7 … 399.4 MHz over tt, ss, ff at −40 and 125 °C | CI run of 9c187b2, bench vco |
+| range_high (vco) | ≥ 800 MHz | 1243 MHz at the worst point (ss, 125 °C); up to 2207 MHz | CI run of 9c187b2, bench vco |
+| band_overlap (vco) | ≥ 10 % | 25.8 % at the worst point (ss, −40 °C) | CI run of 9c187b2, bench vco |
+| phase_spacing (phases) | ≤ 8 ps | 0.35 ps at the worst corner (ss); 0.26 ps at tt, 0.004 ps at ff | phases, each corner |
+| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **missed: 8.12 ps** (seed 9; ten seeds 3.44 … 8.12 ps), pending | phases, tt, `--samples 10` |
+| static_phase_error (pump) | ≤ 150 ps | 32.2 ps at the worst corner (ff); 12.1 ps at tt, 21.2 ps at ss | pump, each corner |
+| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 295.2 ps** (seed 5; ten seeds 7.5 … 295.2 ps, 2 over, at TRIM 51), pending | pump, tt, `--samples 10` |
+| spur (pump) | ≤ −32 dBc | −63.3 dBc at the worst corner (tt); −65.0 dBc at ss, −67.5 dBc at ff | pump, each corner |
+| lock_typical (lock) | ≤ 100 ps | 97.4 ps over the 64 cycles held from cycle 43 (settling run, from a 1000.4 ps start); the ten-cycle transistor run went 197 … −18 ps with every divider period at 16 ring periods | lock, tt (two-run form) |
+| lock, whole transistor loop | ≤ 100 ps | 80.1 ps over the 64 cycles held from cycle 12, from a 1000.2 ps start; mean −29.8 ps, VI moving −1.03 mV/µs | `make lock` (`signoff sim benches/lock_whole.toml lock --corner tt`) |
+| power (lock) | ≤ 13.5 mW | 8.39 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run; 8.38 mW in the whole loop) | lock, tt |
+| lock_corners (lock) | ≤ 100 ps | met at tt (the same run); ss and ff not run in CI yet, pending | lock, tt |
 | bandwidth, peaking, damping, gain spread, lock time (model) | | the model is not built: pending | — |
 | jitter (model estimate) | ≤ 12 ps | the jitter budget is not built: pending | — |
 | model against transistors | ≤ 20 % | the agreement bench is not built: pending | — |
 | logic bench, reset, flow, logic power | | the logic is not built: pending | — |
 
-Each block's supply power in the locked loop at tt, 800 MHz (lock bench, the
-same run; design review R8):
+### Lock
+
+The whole transistor loop at tt holds within 100 ps for 64 cycles after about
+1.5 µs and takes about 45 minutes of one thread, over the 40 minutes that one
+CI run may take (notes: lock-runtime). CI therefore runs the specification's
+two-run form at tt. A settling run keeps the bias, detector, pumps and filter
+on transistors around an oscillator and divider fitted to the corner's own ring
+runs, from a 1 ns start until the error has held within 100 ps for 64 cycles,
+and is judged over those cycles. Ten reference cycles of the whole transistor
+loop then start from its state with REF 200 ps ahead, and the bench fails
+unless every divider period holds 16 ring periods and the loop corrects towards
+REF. The start error is measured with the pumps on, and VI's slope over the
+held cycles is printed.
+
+### Bench cost
+
+Each bench run is one ngspice thread, so its wall time is its cost in core
+time. CI gives the four transistor benches 110 core-minutes together.
+
+| bench | runs in CI | one run | CI total | run |
+|---|---|---|---|---|
+| lock | tt (two-run form); ss and ff refuse at once | 14.6 min | about 15 core-min | lock, tt, on a machine loaded to about 7 of 8 cores |
+| pump | tt, ss, ff, 10 seeds at tt | 3.5 … 4.2 min a corner, 2.6 … 3.2 min a seed | about 40 core-min | pump, each corner and `--samples 10` (seeds three at a time) |
+| phases | tt, ss, ff, 10 seeds at tt | 0.9 … 1.1 min | about 13 core-min | phases, each corner and `--samples 10` |
+| vco | tt, ss, ff at −40 and 125 °C | about 2.6 min | about 16 core-min | vco, tt at −40 and 125 °C |
+
+`make check` runs at most four benches at once, since eight runs on eight cores
+take up to twice as long each. It prints each run's start, its wall time and the
+core-minute total (`tools/bench_times.py`).
+
+Each block's supply power in the locked loop at tt, 800 MHz (the whole
+transistor loop of `make lock`, over its last 64 cycles; design review R8):
 
 | block | power | budget line |
 |---|---|---|
@@ -82,18 +110,19 @@ same run; design review R8):
 
 Plots: `doc/plots/tuning.png` (every band at tt, 25 °C: `signoff sim
 signoff/kokloop.toml vco --corner tt --at temp=25`, schematic) and
-`doc/plots/lock.png` (the lock bench at tt, schematic). The bring-up of the
+`doc/plots/lock.png` (the whole transistor loop at tt, `make lock`, schematic). The bring-up of the
 first loop, from the behavioural loop through one swap per block, is in
 `doc/bringup.md`; the review findings and their runs in `doc/review.md`.
 
 
 ## Commands
 
-- `make check` — the tests: `signoff run`, whole, on each configuration in
-  `signoff/` (this is what CI runs, through `.ci/run`). It also prints each bench
-  run's wall time and the core count, and the pending list.
-- `make lock` — the transistor loop at typical: prints its lock figures and plots
-  `doc/plots/lock.png`.
+- `make check` — the tests: first `make test` (pytest on the benches'
+  measurement code, `tests/`), then `signoff run`, whole, on each configuration
+  in `signoff/` (this is what CI runs, through `.ci/run`). It also prints each
+  bench run's start and wall time, the core-minute total and the pending list.
+- `make lock` — the whole transistor loop at typical, until it has held within
+  100 ps for 64 cycles: prints its figures and plots `doc/plots/lock.png`.
 - `make sweeps` — the oscillator bench at every corner and both temperature ends;
   `make lock-corners` — the transistor loop at ss and ff (about an hour each);
   `make plots` — the tuning plot from its own tt, 25 °C run, and the lock plot
@@ -103,7 +132,8 @@ first loop, from the behavioural loop through one swap per block, is in
   `signoff sim benches/blocks.toml cp_tb --corner tt`.
 
 The project needs `signoff`, the machine's sign-off command (with ngspice and the
-SKY130 kit under `$PDK_ROOT`), and Python 3 with NumPy (matplotlib for the plots).
+SKY130 kit under `$PDK_ROOT`), and Python 3 with NumPy and pytest (matplotlib for
+the plots).
 signoff's last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF
 OPEN means every failure stands in `signoff/pending`.
 
@@ -116,6 +146,7 @@ OPEN means every failure stands in `signoff/pending`.
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `doc/` | interfaces, the review table, the bring-up record, plots |
 | `notes/` | one note for each design failure met: symptom, cause, fix, run |
+| `tests/` | the tests of the benches' measurement code (`make test`) |
 | `tools/` | the bench-time report of `make check` |
 
 ## Open items

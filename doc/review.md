@@ -32,3 +32,16 @@ pending list (`signoff/pending`) under their own key.
 | C2 — writing N after start-up keeps the old band and trim | the rule "an accepted change of N clears lock and the re-search count and restarts at band search" and its logic-bench case | not built yet (the logic); the rule stands in pending `rtl` | — |
 | C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim benches/blocks.toml pfd_tb --corner ff,ss`; CI run, bench pump |
 | C4 — the half-cycle delay in G(s) overstates bandwidth | loop.py with H = G/(1+G*), G* the sampled sum, and the loop-gain target raised for margin at the low end | not built yet (loop.py); the rule stands in pending `model` | — |
+
+## Review of the first loop
+
+Findings F7, F10, F12, F13 and G1 are answered below. The other findings of
+that review (F1 to F6, F8, F9, F11, F14, F15, G2 to G5) belong to parts not
+built yet and stand in the pending list.
+
+| finding | test or run | status | run that shows it |
+|---|---|---|---|
+| F7, G1 — CI would not fit a 2-core machine | the lock at tt in the two-run form, the pump's seeds without ring search, Kvco or spur and one run a VI point, the phases bench's short search runs; `make check` runs four benches at once and prints each run's start, wall time and the core-minute total | the four transistor benches' runs add up to about 84 core-minutes against their 110 (README, "Bench cost"); no run over 15 minutes | `signoff sim signoff/kokloop.toml BENCH` at each corner and `--samples 10`; CI run log (`make check`) |
+| F10 — the lock figure is the tail of the start-up | the lock bench runs until the error has held within 100 ps for 64 cycles and judges those 64, prints VI's slope over them and the start error measured with the pumps on; a run that never holds prints its best figure and fails | whole loop 80.1 ps from cycle 12 (start 1000.2 ps, VI −1.03 mV/µs); two-run form 97.4 ps from cycle 43 (start 1000.4 ps) | `make lock`; `signoff sim signoff/kokloop.toml lock --corner tt` |
+| F12 — block design runs cannot be repeated | `benches/blocks.toml` and `make blocks`; every command cited in `notes/` and `doc/` runs on a clean clone | cp_tb, lf_tb, bias_tb and pfd_tb ran through it at tt | `signoff sim benches/blocks.toml cp_tb --corner tt` and the others |
+| F13 — measurement code untested, defaults that pass | `tests/` (pytest, `make test`, run by `make check`): edge crossings, REF/DIV pairing, the settled window, slopes, integrals, the spur, both file readers and the bench-time report, each with a known answer, both orders where a worst or first is picked, and bad input that must fail; the PFD bench fails when PERR never fires | 93 tests pass | `make test` |

@@ -37,3 +37,6 @@ offsets −40 and +40 ps) 94 s, net charge −1.596 / +1.871 fC a cycle, zero
 charge at −3.2 ps. The whole bench after the fix: `signoff sim signoff/kokloop.toml
 pump --corner tt --samples 0 -j 1`, 26 ngspice runs, 599 s (ring operating
 point and Kp about 7 min of it), static_phase_error_ps 14.18, spur_dbc −62.65.
+
+**Later.** Each point now measures two cycles after the skipped one, and the
+bias-only run is 80 cycles (notes: pump-bench-cost).

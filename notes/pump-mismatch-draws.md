@@ -32,3 +32,8 @@ schematic): the first settling run in the pump deck left a bias node moving
 2.85 mV over four cycles, the second 0.24 mV; then static_phase_error_ps
 11.39, spur_dbc −47.62, the measured cycles at each offset within 0.01 fC of
 each other. Not yet run through `signoff sim --samples`.
+
+**Later.** The re-settling runs gave way to one 28-cycle run of the pump deck
+with the pfd idle. The two decks differ only in the kit resistors' body
+mismatch, which ngspice draws after every other parameter of the netlist
+(notes: pump-bench-cost).

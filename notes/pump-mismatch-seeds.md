@@ -21,3 +21,7 @@ lines saved, to tell settling from a real slow drift.
 
 **Run.** `signoff run signoff/kokloop.toml` (CI run), bench pump, samples 1…10
 at tt; `build/signoff/kokloop/spec/pump/tt_sample_N/command.log`.
+
+**Later.** The drift was the bias settling again in the pump deck. With one
+longer settling run every seed gives a figure, and seeds 5 and 9 miss the 150
+ps limit (notes: pump-bench-cost).

@@ -25,3 +25,7 @@ against a 150 ps limit.
 **Run.** The two failing runs above, their command logs in the run folder
 (pump_lock_run1…4 lines); the bench after the fix: the report of the pump
 bench at tt.
+
+**Later.** The search has been replaced by one run a point, with DIV 100 ps
+behind and then ahead of REF and the root of the line through the two charges
+(notes: pump-bench-cost).
