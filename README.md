@@ -27,14 +27,20 @@ range and the corners.
 
 The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in
 `spice/`, joined by `spice/kokloop.sp`; their electrical contract is
-`doc/interfaces.md`. The logic (SystemVerilog), the models, the jitter budget
-and the ring's layout are not built yet (see "Open items").
+`doc/interfaces.md`. The logic `kokloop_ctrl` (`rtl/`, synthesisable
+SystemVerilog in the reference clock's domain) powers the loop up, searches the
+ring's band, counts its gain, sets both pumps' TRIM, closes the loop and
+watches the lock; its registers are in `doc/registers.md`. Each analog block
+has a real-number SystemVerilog model in `model/` (`model/README.md`). The
+model bench with the loop's equations, the jitter budget and the ring's layout
+are not built yet (see "Open items").
 
 ## Results
 
-Every figure names the run that made it and what it comes from. All are from
-schematics with estimated wire loads (no block is drawn yet); none is from the
-model or an extracted layout.
+Every figure names the run that made it and what it comes from. The transistor
+figures are from schematics with estimated wire loads (no block is drawn yet);
+the logic bench's are from the model with hand-chosen parameters; none is from
+an extracted layout.
 
 Figures come from the runs of the benches as they now stand, each named in the
 table (`signoff sim signoff/kokloop.toml BENCH --corner C`, 2026-12-22 and 23,
@@ -60,7 +66,10 @@ transistor loop runs with `make lock`.
 | bandwidth, peaking, damping, gain spread, lock time (model) | | the model is not built: pending | — |
 | jitter (model estimate) | ≤ 12 ps | the jitter budget is not built: pending | — |
 | model against transistors | ≤ 20 % | the agreement bench is not built: pending | — |
-| logic bench, reset, flow, logic power | | the logic is not built: pending | — |
+| logic_bench (logic) | 0 failures | 0 failed checks in 20 cases | logic (model with hand-chosen tt-like parameters) |
+| logic_cases (logic) | ≥ 6 | 20 cases ran to their end | logic |
+| logic_reset (logic) | 0 | 0 unknown output bits after reset in Icarus; 309 flops, every one with an asynchronous reset (Yosys) | logic |
+| flow, logic power | | the flow is not built: pending | — |
 
 ### Lock
 
@@ -76,10 +85,31 @@ unless every divider period holds 16 ring periods and the loop corrects towards
 REF. The start error is measured with the pumps on, and VI's slope over the
 held cycles is printed.
 
+### Logic
+
+The logic bench (`signoff sim signoff/kokloop.toml logic`, no corner) runs the
+logic around the models in Icarus, each case from reset with a parameter file
+that it writes from hand-chosen, tt-like numbers (model, not measured). Its
+cases: lock at N = 8, 12 and 16; the ring's gain at 0.5 and 3 times the
+nominal at each of those N (6:1), where the trim holds K·Ii/N at 1.005 … 1.075
+of the value that T sets; the band table shifted half a step (N = 13); a target
+above the top band, and a count difference out of range at each end, each
+ending in `cal_fail` with the loop never closed; a reference step to
+47.6 MHz that loses lock and relocks, with the count of losses cleared once the
+lock has held; a write of N while locked, which clears lock and that count and
+restarts the search with the divider held; N = 7 and 17 refused and flagged;
+PERR held high and an exact frequency with a 1.03 ns phase error (C1 drained),
+where no lock is declared; a manual band; and the loop's REF swept from −1 to
++1 ns against the logic's clock with every crossing into the logic moved at
+random within ±100 ps, where the lock holds without a drop. Lock comes 29.0 …
+30.7 µs after reset at N = 8, 12, 13 and 16. A planted slip, TRIM computed
+without N (`tests/faults/trim-without-n.patch`), must make the bench fail.
+
 ### Bench cost
 
-Each bench run is one ngspice thread, so its wall time is its cost in core
-time. CI gives the four transistor benches 110 core-minutes together.
+Each bench run is one ngspice (or Icarus) thread, so its wall time is its cost
+in core time. CI gives the four transistor benches 110 core-minutes together,
+and the logic bench with its fault 2.
 
 | bench | runs in CI | one run | CI total | run |
 |---|---|---|---|---|
@@ -87,6 +117,7 @@ time. CI gives the four transistor benches 110 core-minutes together.
 | pump | tt, ss, ff, 10 seeds at tt | 3.5 … 4.2 min a corner, 2.6 … 3.2 min a seed | about 40 core-min | pump, each corner and `--samples 10` (seeds three at a time) |
 | phases | tt, ss, ff, 10 seeds at tt | 0.9 … 1.1 min | about 13 core-min | phases, each corner and `--samples 10` |
 | vco | tt, ss, ff at −40 and 125 °C | about 2.6 min | about 16 core-min | vco, tt at −40 and 125 °C |
+| logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 
 `make check` runs at most four benches at once, since eight runs on eight cores
 take up to twice as long each. It prints each run's start, its wall time and the
@@ -127,13 +158,17 @@ first loop, from the behavioural loop through one swap per block, is in
   `make lock-corners` — the transistor loop at ss and ff (about an hour each);
   `make plots` — the tuning plot from its own tt, 25 °C run, and the lock plot
   from the last `make lock`.
+- `signoff sim signoff/kokloop.toml logic --corner tt` — the logic bench
+  alone (about a minute); each case's log and parameter file stay in its run
+  folder.
 - `make blocks` — each block's design bench at tt, ss and ff, through
   `benches/blocks.toml`; one of them alone with, for example,
   `signoff sim benches/blocks.toml cp_tb --corner tt`.
 
 The project needs `signoff`, the machine's sign-off command (with ngspice and the
-SKY130 kit under `$PDK_ROOT`), and Python 3 with NumPy and pytest (matplotlib for
-the plots).
+SKY130 kit under `$PDK_ROOT`), Icarus Verilog (`iverilog`, `vvp`), Yosys with its
+built-in `read_slang`, and Python 3 with NumPy and pytest (matplotlib for the
+plots).
 signoff's last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF
 OPEN means every failure stands in `signoff/pending`.
 
@@ -142,16 +177,20 @@ OPEN means every failure stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `spice/` | the blocks (pfd, cp, lf, bias, ring, phbuf, div, divtap) and the top level |
-| `benches/` | the signoff benches (vco, phases, pump, lock) and each block's design bench (`*_tb.sp`, gathered in `benches/blocks.toml`); `benches/cells/` bench-only cells (the lane load); `benches/behavioural/` the bring-up stand-ins and steps |
+| `rtl/` | the logic `kokloop_ctrl` and its parts, one module a file |
+| `model/` | the blocks' real-number models (`model/README.md`) |
+| `tb/` | the logic bench's Icarus test benches (the loop case bench, the reset test) |
+| `benches/` | the signoff benches (vco, phases, pump, lock, logic) and each block's design bench (`*_tb.sp`, gathered in `benches/blocks.toml`); `benches/cells/` bench-only cells (the lane load); `benches/behavioural/` the bring-up stand-ins and steps |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
-| `doc/` | interfaces, the review table, the bring-up record, plots |
+| `doc/` | interfaces, registers, the review table, the bring-up record, plots |
 | `notes/` | one note for each design failure met: symptom, cause, fix, run |
-| `tests/` | the tests of the benches' measurement code (`make test`) |
+| `tests/` | the tests of the benches' measurement code (`make test`); `tests/faults/` the planted faults |
 | `tools/` | the bench-time report of `make check` |
 
 ## Open items
 
 `signoff/pending` lists every row not met and every part of the specification not
-built yet; CI prints it. In short: the logic and its flow, the models and the
-model bench, the agreement and jitter benches, the ring's layout, the faults, the
+built yet; CI prints it. In short: the logic's flow, the model bench and
+`loop.py`, the agreement and jitter benches, the ring's layout, three of the four
+faults, the PFD's reset input and the divider's first period after release, the
 datasheet, and the rows they carry.

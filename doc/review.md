@@ -3,8 +3,9 @@
 One line for each finding of the plan's design review (the document "kokloop —
 design review of the plan", findings R1…R9), and one for each case of the second
 review of the plan (C1…C4): the test or run that answers it, its status, and the
-run that shows it. All figures are from schematics with estimated wire loads (no
-block is drawn yet); none is from the model or an extracted layout. "CI run"
+run that shows it. Transistor figures are from schematics with estimated wire
+loads (no block is drawn yet); the logic bench's are from the real-number models
+with hand-chosen tt-like parameters; none is from an extracted layout. "CI run"
 means `signoff run signoff/kokloop.toml` in the clean-clone run of `.ci/run` of
 2026-12-21 (21:34 UTC); a design bench is named with its command. "Not built
 yet" means the part that carries the test does not exist; such parts stand in the
@@ -14,13 +15,13 @@ pending list (`signoff/pending`) under their own key.
 
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
-| R1 — Kvco count too coarse | divider: a gated 14-bit ripple counter on a TSPC ÷2 of CK, CALEN retimed inside by two static flops (`spice/div.sp`); the logic-bench case sweeping the model's gain 6:1 at N = 8, 12, 16 | counter built and counting exactly (100 ÷2 periods read 100, held, cleared) at tt, ss, ff; the logic, its case and the model's `gain_spread` not built yet | `signoff sim benches/blocks.toml div_tb --corner tt,ss,ff`, `cal_ok` = 1 |
+| R1 — Kvco count too coarse | divider: a gated 14-bit ripple counter on a TSPC ÷2 of CK, CALEN retimed inside by two static flops (`spice/div.sp`); the logic counts ring/2 over 256 REF cycles at both ends of VI and sets TRIM = T·N/Δc (`rtl/cal.sv`); logic-bench cases with the model's gain at 0.5 and 3 times the nominal (6:1) at N = 8, 12, 16 | counter built and counting exactly (100 ÷2 periods read 100, held, cleared) at tt, ss, ff; K·Ii/N at 1.005 … 1.075 of the value T sets over the 6:1 gain and N = 8, 12, 16 (within ±20 %); the model bench's `gain_spread` not built yet | `signoff sim benches/blocks.toml div_tb --corner tt,ss,ff`, `cal_ok` = 1; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases gain_low_n8 … gain_high_n16 |
 | R2 — bandwidth ignores the ripple pole and the PFD's sampling | loop.py over gain × Rp·Cp × delay in the model bench, agreement with the full H | not built yet (model). The bring-up loop's numbers on the full G(s): 2.04 MHz, 0.80 dB | `python3 benches/behavioural/loopnumbers.py` (calculation) |
 | R3 — ring range at the corners | vco bench at every corner and both temperature ends on the first ring, before the band table was frozen (four points of the first full table ran; its ff run did not finish), then on the ring as it stands | met at all six points: f_low 147.7…399.4 MHz (≤ 400; ff −40 °C is the tightest, 0.6 MHz of margin), f_high 1243…2207 MHz (≥ 800) | CI run, bench vco |
-| R4 — a band that misses the target | bands overlap ≥ 50 % at tt (vco bench); logic-bench cases (shifted table, target above the top band) | overlap 68.6 % at tt 25 °C (≥ 50 %), 51.7 % at tt −40 °C, 76.0 % at tt 125 °C, least 25.8 % (ss −40 °C) against the 10 % row; the band code is not monotonic at 31/32 when warm (notes: ring-code-monotonic); logic cases not built yet | CI run, bench vco; `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25` |
+| R4 — a band that misses the target | bands overlap ≥ 50 % at tt (vco bench); binary search on B then the nearer of b and b + 1, a band kept only if its counts at both ends of VI clear the target by the margin, cal_fail at the code ends or after two re-searches (`rtl/band_search.sv`, `rtl/cal.sv`, `rtl/seq.sv`); logic-bench cases (table shifted half a step, target above the top band) | overlap 68.6 % at tt 25 °C (≥ 50 %), 51.7 % at tt −40 °C, 76.0 % at tt 125 °C, least 25.8 % (ss −40 °C) against the 10 % row; the band code is not monotonic at 31/32 when warm (notes: ring-code-monotonic); shifted table locks at N = 13; target above the top band ends in cal_fail (cause 1) 12.9 µs after reset with the pumps never enabled | CI run, bench vco; `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25`; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases band_shift_n13 and top_band |
 | R5 — damping on two biases | VP0 a transistor buffer of VI (`spice/lf.sp`, offset ≤ 5.3 mV); Kp/K a width ratio in the ring (VP devices 2/3 of the VI devices) | Kp/K 0.390…0.402 at the 800 MHz point over all six points; the model's ζ from Kp and Ki at the VI ends not built yet | CI run, bench vco (`kp_ratio`); `signoff sim benches/blocks.toml lf_tb` (offset) |
 | R6 — divider tap loads stage 1 unevenly | no ninth buffer; every buffer has an OUTD tap, P0's into the divider, the other seven into `divtap`, a copy of the divider's input stage; phases bench without mismatch, all eight spacings | systematic spacing error 0.25 ps at tt (< 1 ps); the bench runs the ring, buffers, taps and lane loads, not yet the whole top (pending `phases-full-top`) | CI run, bench phases, tt |
-| R7 — lock declared from a count | PERR from the PFD (`spice/pfd.sp`): a registered flag set when one side outlasts a delay line; logic-bench cases | PERR built, window 340 ps at ff, 670 ps at ss, 470…480 ps at tt with mismatch (2 of 3 seeds); PERR low at the static phase error at tt, ss, ff; the logic not built yet | `signoff sim benches/blocks.toml pfd_tb`; pump bench `perr_at_lock` = 0 |
+| R7 — lock declared from a count | PERR from the PFD (`spice/pfd.sp`): a registered flag set when one side outlasts a delay line; lock = PERR clean for 64 cycles and the ring/2 count within one of M·N/2, windows launched on REF's falling edge, DIV's activity seen through a Gray counter (`rtl/lock_det.sv`); logic-bench cases | PERR built, window 340 ps at ff, 670 ps at ss, 470…480 ps at tt with mismatch (2 of 3 seeds); PERR low at the static phase error at tt, ss, ff; no lock declared with PERR held high, nor at exact frequency with a 1.03 ns phase error; lock held without a drop while the loop's REF swept −1 … +1 ns against the logic's clock with crossings moved at random within ±100 ps | `signoff sim benches/blocks.toml pfd_tb`; pump bench `perr_at_lock` = 0; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases perr_held, phase_offset, sync_sweep |
 | R8 — PFD, pumps and bias power line | the lock bench prints each block's supply power beside `power_mw` | met: PFD 0.06, pumps 0.32, VP0 buffer 0.20, bias 0.32 mW: 0.91 mW against the 1.2 mW line; the loop 8.38 mW against 13.5 mW | CI run, bench lock, tt |
 | R9 — CI time | every CI run logs each bench run's wall time and the core count (`make check`, `tools/bench_times.py`); the README states the last full run's total | the CI run took 3522 s (59 min) on 8 cores: over the 30-minute aim. The lock at tt is 32 min of one thread and starts only when the pump's ten mismatch seeds (7…15 min each) have taken their slots; the loop at ss and ff (about an hour each) is left out of CI (pending `lock_corners`) | CI run log (`make check`) |
 
@@ -29,15 +30,16 @@ pending list (`signoff/pending`) under their own key.
 | case | test or run | status | run that shows it |
 |---|---|---|---|
 | C1 — a band chosen at one temperature need not hold lock at the other end | frequency of the band chosen cold, at the same VI, hot | held: tt band 31 at VI 1.079 V gives 801.3 MHz at −40 °C and 720.7 MHz at 125 °C (−0.061 %/°C; the band tops out at 742 MHz hot); ff band 8 drifts −0.18 %/°C. Still open: pending `band-hold-over-temperature` | the ring's design runs (vco deck at tt and ff, −40 and 125 °C) |
-| C2 — writing N after start-up keeps the old band and trim | the rule "an accepted change of N clears lock and the re-search count and restarts at band search" and its logic-bench case | not built yet (the logic); the rule stands in pending `rtl` | — |
+| C2 — writing N after start-up keeps the old band and trim | an accepted write of N clears lock and the count of losses, holds the divider's RSTB low, takes N there and restarts at band search (`rtl/regs.sv`, `rtl/seq.sv`); logic-bench case | met in the model: after a loss (count at one) and a relock at N = 16, a write of N = 10 cleared lock and the count, N changed only with RSTB low, and the loop relocked at band 24 with K·Ii/N at 1.024 of its target | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), case n_change |
 | C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim benches/blocks.toml pfd_tb --corner ff,ss`; CI run, bench pump |
 | C4 — the half-cycle delay in G(s) overstates bandwidth | loop.py with H = G/(1+G*), G* the sampled sum, and the loop-gain target raised for margin at the low end | not built yet (loop.py); the rule stands in pending `model` | — |
 
 ## Review of the first loop
 
-Findings F7, F10, F12, F13 and G1 are answered below. The other findings of
-that review (F1 to F6, F8, F9, F11, F14, F15, G2 to G5) belong to parts not
-built yet and stand in the pending list.
+Findings F7, F10, F12, F13 and G1 are answered below, and the logic's half of
+F4, F8, G2 and G5. The other findings of that review (F1 to F3, F5, F6, F9,
+F11, F14, F15, G3, G4) belong to parts not built yet and stand in the pending
+list.
 
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
@@ -45,3 +47,7 @@ built yet and stand in the pending list.
 | F10 — the lock figure is the tail of the start-up | the lock bench runs until the error has held within 100 ps for 64 cycles and judges those 64, prints VI's slope over them and the start error measured with the pumps on; a run that never holds prints its best figure and fails | whole loop 80.1 ps from cycle 12 (start 1000.2 ps, VI −1.03 mV/µs); two-run form 97.4 ps from cycle 43 (start 1000.4 ps) | `make lock`; `signoff sim signoff/kokloop.toml lock --corner tt` |
 | F12 — block design runs cannot be repeated | `benches/blocks.toml` and `make blocks`; every command cited in `notes/` and `doc/` runs on a clean clone | cp_tb, lf_tb, bias_tb and pfd_tb ran through it at tt | `signoff sim benches/blocks.toml cp_tb --corner tt` and the others |
 | F13 — measurement code untested, defaults that pass | `tests/` (pytest, `make test`, run by `make check`): edge crossings, REF/DIV pairing, the settled window, slopes, integrals, the spur, both file readers and the bench-time report, each with a known answer, both orders where a worst or first is picked, and bad input that must fail; the PFD bench fails when PERR never fires | 93 tests pass | `make test` |
+| F4 — the PFD has no reset | the logic holds its RSTB output low until the loop closes and releases it on REF's falling edge (`rtl/seq.sv`); the PFD model honours it | logic built: every case closes the loop through RSTB; the transistor PFD has no RSTB pin yet (pending `pfd-reset`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
+| F8 — the divider loads N without synchronisation | N reaches the divider only while RSTB is low, and the sequencer holds RSTB low through a change of N | logic built: no case changed N with the divider running; the transistor divider's side is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), check "N never changed while the divider ran" in every case |
+| G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; the vco bench's check of every target at each corner and temperature end is pending (`band-hold-over-temperature`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
+| G5 — the first DIV edge after release | PRESET and RSTB released on REF's falling edge (`rtl/seq.sv`); lock compares the count with M·N/2 | logic built, and the divider model's first edge comes ⌊N/2⌋ ring cycles after release; the transistor divider's first period is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
