@@ -5,7 +5,8 @@ bias_tb -- design bench of the bias generator (schematic)
 *  - PD high at the operating point (everything off), falling at 50 ns: start-up
 *    with no .ic;
 *  - IREF_I and IREF_P each into a pump-like diode, kit nfet L 1 (cp's IREF pin),
-*    current read by a 0 V source in series;
+*    current read by a 0 V source in series; IREF_B into a copy of the ring's
+*    IBAND diode;
 *  - VPRE into C1 = 60 pF kit MIM through a kit transmission gate (n 4/0.15,
 *    p 8/0.15, ~1 kOhm) turned on at 1 us. Before that C1 is held at the far rail by
 *    a kit switch: VDD for PRE = 0 (the buffer must sink 1.35 V), VSS for PRE = 3, 7
@@ -15,9 +16,11 @@ bias_tb -- design bench of the bias generator (schematic)
 * falling that IREF_I or IREF_P is outside 1 % of its final mean, or VPRE outside 5 mV,
 * worst over the PRE runs), preset_us (C1 within 5 mV of its final value, from the gate
 * turning on), vpre0_v, vpre3_v, vpre7_v (C1 settled), vr_v, power_uw (the block's
-* supply power less VDD times the two output currents), iref_i_40m_ua (fref = 40 MHz),
+* supply power less VDD times the three output currents), iref_i_40m_ua (fref = 40 MHz),
 * settle_pu_us (power-up: VDD ramped 0 -> vdd in 0.2 us with PD low; IREF_I, IREF_P
-* within 1 % and VPRE within 5 mV, from the start of the ramp), iref_i_pu_ua.
+* within 1 % and VPRE within 5 mV, from the start of the ramp), iref_i_pu_ua,
+* iref_b_ua and ripple_b_pct (IREF_B's mean and peak-to-peak over its mean,
+* 2.8...3.0 us), settle_b_us (IREF_B within 1 % of its mean, from PD falling).
 
 .include ../spice/bias.sp
 .option method=trap
@@ -44,13 +47,16 @@ Vp0 PRE0 0 pwl(0 {pu > 0.5 ? 0 : vdd*b0} 50n {pu > 0.5 ? 0 : vdd*b0} 250n {vdd*b
 Vp1 PRE1 0 pwl(0 {pu > 0.5 ? 0 : vdd*b1} 50n {pu > 0.5 ? 0 : vdd*b1} 250n {vdd*b1})
 Vp2 PRE2 0 pwl(0 {pu > 0.5 ? 0 : vdd*b2} 50n {pu > 0.5 ? 0 : vdd*b2} 250n {vdd*b2})
 
-XDUT REF PD PRE0 PRE1 PRE2 II IP VPRE VDD 0 bias
+XDUT REF PD PRE0 PRE1 PRE2 II IP IB VPRE VDD 0 bias
 
 * pump reference diodes (cp's IREF pin): kit nfet, long L
 Vmi II NI 0
 XDI NI NI 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmp IP NP 0
 XDP NP NP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ring band reference diode (ring's IBAND pin)
+Vmb IB NB 0
+XDB NB NB 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * preset gate (the lf's kind): on at 1 us (never in the power-up run)
 Vgn GN 0 pwl(0 0 1u 0 1.00015u {pu > 0.5 ? 0 : vdd})
@@ -107,7 +113,19 @@ foreach p 0 7 3
     let iref_p_ua = ipm*1e6
     let ripple_i_pct = 100*ipp/iim
     let vr_v = vrm
-    let power_uw = (-ivd - iim - ipm)*vdm*1e6
+    let ib = i(vmb)
+    unlet ibm ibpp
+    meas tran ibm avg ib from=2.8u to=3.0u
+    meas tran ibpp pp ib from=2.8u to=3.0u
+    let bb = abs(ib - ibm) gt 0.01*abs(ibm)
+    let tb1 = vecmax(time*bb)
+    let settle_b_us = (tb1 - tpd)*1e6
+    let iref_b_ua = ibm*1e6
+    let ripple_b_pct = 100*ibpp/ibm
+    echo "iref_b_ua = $&iref_b_ua"
+    echo "ripple_b_pct = $&ripple_b_pct"
+    echo "settle_b_us = $&settle_b_us"
+    let power_uw = (-ivd - iim - ipm - ibm)*vdm*1e6
     echo "iref_i_ua = $&iref_i_ua"
     echo "iref_p_ua = $&iref_p_ua"
     echo "ripple_i_pct = $&ripple_i_pct"

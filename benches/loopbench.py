@@ -68,6 +68,7 @@ class Loop:
         self.runs = 0
         self.seconds = 0.0
         self._fcache = {}
+        self._iband = None
         # KLU is the faster solver here; stand-ins (bring-up only) leave nodes
         # that KLU cannot take an initial condition on
         self.options = "bypass=1" if self.swap else "klu bypass=1"
@@ -205,6 +206,36 @@ class Loop:
         self._fcache[key] = f
         return f
 
+    def iband(self):
+        """The bias block's IREF_B at this corner, from one run of the bias
+        alone into a copy of the ring's IBAND diode: the ring runs below take
+        it from a source, so that they need no reference clock."""
+        if self._iband is not None:
+            return self._iband
+        vdd = self.vdd
+        deck = """* band reference for the ring runs
+%s
+VDD vdd 0 %g
+VREF ref 0 pulse(0 %g 20n 150p 150p 9.85n 20n)
+xbias ref 0 0 0 0 ii ip ib vpre vdd 0 %s
+XDI ii ii 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP ip ip 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMB ib nb 0
+XDB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.tran 0.5n 3.4u 0 0.5n
+.control
+run
+meas tran ibm avg i(vmb) from=3.0u to=3.4u
+echo "iband = $&ibm"
+.endc
+.end
+""" % (self.includes(top=False), vdd, vdd, self.master("bias"))
+        value = self.figure(self.ngspice("iband", deck), "iband")
+        if not 1e-6 < value < 30e-6:
+            raise BenchError("implausible IREF_B: %.3g A" % value)
+        self._iband = value
+        return value
+
     def port_caps(self, code, v, freq=1e6):
         """Capacitance of the ring's VI and VP ports at band code, VI = VP = v,
         from an ac run of the ring at its operating point."""
@@ -215,8 +246,9 @@ class Loop:
 VDD vdd 0 %g
 VCI vi 0 dc %.5f ac 1
 VCP vp 0 dc %.5f
+IBR 0 iband dc %g
 %s
-xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
+xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
 .control
 ac lin 1 %g %g
 let cvi = -imag(i(vci))/(2*pi*%g)
@@ -228,7 +260,7 @@ let cvp = -imag(i(vcp))/(2*pi*%g)
 echo "cvp = $&cvp"
 .endc
 .end
-""" % (code, v, self.includes(top=False), vdd, v, v, bits, self.master("ring"),
+""" % (code, v, self.includes(top=False), vdd, v, v, self.iband(), bits, self.master("ring"),
             freq, freq, freq, freq, freq, freq)
         text = self.ngspice("ports_c%d_v%04d" % (code, int(round(v * 1000))), deck)
         cvi, cvp = self.figure(text, "cvi"), self.figure(text, "cvp")
@@ -257,8 +289,9 @@ echo "cvp = $&cvp"
 VDD vdd 0 %g
 VCI vi 0 %.5f
 VCP vp 0 %.5f
+IBR 0 iband dc %g
 %s
-xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
+xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 %s
 %s
 .ic v(s1p)=0 v(s1n)=%g
 .tran %g %g 0 %g
@@ -277,7 +310,7 @@ end
 """ % (code, vi, vp, self.header, self.netlist,
             "\n".join(".include %s" % os.path.join(ROOT, i) for i in self.extra),
             os.path.join(ROOT, "benches", "cells", "lane_load.sp"), self.options,
-            vdd, vi, vp, bits, self.master("ring"), bufs, vdd, STEP, tstop, STEP,
+            vdd, vi, vp, self.iband(), bits, self.master("ring"), bufs, vdd, STEP, tstop, STEP,
             vdd / 2, first, vdd / 2, last, RING_PERIODS)
 
 

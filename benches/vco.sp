@@ -22,6 +22,7 @@
 *   kp_ratio         Kp/K there
 *   ring_power_mw    the ring's own supply power there
 *   band_800         the code of that band
+*   iband_ua         the bias block's IREF_B that feeds the ring's IBAND
 * Writes tuning.csv (code, f at 0.45 V, f at 1.25 V in MHz) in the run folder
 * for doc/plots/tuning.py.
 * A measurement that fails stops the run with an error (exit 1).
@@ -29,6 +30,7 @@
 * (maximum step = period / 52).
 
 .include spice/ring.sp
+.include spice/bias.sp
 .include spice/phbuf.sp
 .include benches/cells/lane_load.sp
 
@@ -45,7 +47,24 @@ VB3 b3 0 dc 0
 VB4 b4 0 dc 0
 VB5 b5 0 dc 0
 
-xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring
+* band reference: the bias block runs first, its IREF_B into a copy of the
+* ring's IBAND diode; the ring then takes that current from IBR while the
+* bias is parked (PD high), so the band table needs no 50 MHz clock; IBR is
+* zero during the bias run, so the ring stays still
+VDDX vddx 0 {vdd}
+Vref refs 0 pulse(0 {vdd} 20n 150p 150p 9.85n 20n)
+Rref refs ref 200
+Vpd pd 0 0
+xbias ref pd 0 0 0 ii ip ib vpre vddx 0 bias
+Vmi ii ni 0
+XDI ni ni 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vmp ip np 0
+XDP np np 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vmb ib nb 0
+XDB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+IBR 0 iband dc 0
+
+xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring
 
 * eight phase buffers, P(k): INP = the phase, INN = its complement
 xb0 s1p s1n p0 t0 vddb 0 phbuf
@@ -98,6 +117,22 @@ set vhs = "$&vh"
 set vdds = "$&vddv"
 setplot const
 let vddv = $vdds
+* band reference from the bias run
+echo "vco: bias run for IREF_B"
+tran 0.5n 3.4u 0 0.5n
+meas tran ibm avg i(vmb) from=3.0u to=3.4u
+set ibs = "$&ibm"
+destroy all
+setplot const
+let ibm = $ibs
+if ibm < 1u
+  echo "ERROR: IREF_B not measured"
+  quit 1
+end
+alter @vpd[dc] = vddv
+alter ibr dc = ibm
+let ibu = ibm*1e6
+echo "iband_ua = $&ibu"
 * code range (the full table; a quick look may narrow it)
 let ncode = 64
 let cstep = 1

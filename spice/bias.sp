@@ -8,6 +8,7 @@
 *   PRE0..2 preset tap select, CMOS, static while used
 *   IREF_I  integral pump reference, sourced out of the pin: fref*Csc*VR (~10 uA at tt)
 *   IREF_P  proportional pump reference, sourced out of the pin: VR/Rb (~20 uA at tt)
+*   IREF_B  ring band reference, sourced out of the pin: fref*Csb*Vgs(MD) (~9.5 uA at tt)
 *   VPRE    preset tap 0.45 V + PRE*(0.8/7) V, buffered, drives C1 through the lf preset gate
 *   VDD VSS 1.8 V supply
 *
@@ -36,12 +37,15 @@
 * <= 1 us. Design bench bias_tb, schematic, tt / ss 125 C / ff -40 C: IREF_I 10.04 /
 * 10.60 / 9.33 uA, IREF_P 20.10 / 16.59 / 24.85 uA, ripple 0.10 / 0.05 / 0.21 %,
 * settle 1.52 / 1.67 / 1.40 us (preset of C1 included), preset 0.57 / 0.72 / 0.45 us,
-* power 269 / 219 / 327 uW. Mismatch not yet run.
+* power 314 / 258 / 375 uW; IREF_B 9.51 / 9.22 / 9.05 uA, settled within 1 % in
+* 1.79 / 2.30 / 1.20 us (over budget at ss), ripple 0.010 / 0.002 / 0.018 %
+* (ss from a 6 us run: at 3 us the bench still reads the settling). Mismatch
+* not yet run.
 * Sizes: reasons beside each device. Units: um.
 *
 * Junctions: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (block interfaces, "Common").
 
-.subckt bias REF PD PRE0 PRE1 PRE2 IREF_I IREF_P VPRE VDD VSS
+.subckt bias REF PD PRE0 PRE1 PRE2 IREF_I IREF_P IREF_B VPRE VDD VSS
 
 *---------------------------------------------------------------- power-down inverter
 XPDI_N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control, minimum
@@ -185,6 +189,48 @@ XYCL  Y PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 CW_Y  Y  VSS 5f  $ est. wire
 CW_G3 G3 VSS 5f  $ est. wire
 CW_IP IREF_P VSS 10f  $ est. wire (to the pump)
+
+*---------------------------------------------------------------- IREF_B: ring band reference
+* fref*Csb*Vgs(MD): the switched capacitor tracks the ring's MIM and Vgs its
+* thresholds, so the ring's bands move little between corners. MD's density
+* sets the temperature coefficient that cancels the ring's own drift.
+XCSB  NSB VSS sky130_fd_pr__cap_mim_m3_1 W=13.4 L=13.4  $ Csb 0.37 pF: 50 MHz * 0.37 pF * 0.51 V = 9.5 uA
+XSB1N X2  PH1  NSB VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ phase 1 gate, as XSW1N
+XSB1P X2  PH1B NSB VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PMOS half
+XSB2N NSB PH2  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ phase 2: empty Csb
+CW_NSB NSB VSS 3f  $ est. wire
+XCX2  X2 VSS sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58  $ Cx2 3 pF, as Cx
+XX2CL X2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: X2 held at VSS
+CW_X2 X2 VSS 5f  $ est. wire
+* MD: Vgs at 0.12 uA a square falls about 26 % from -40 to 125 C
+XM6   Y2 G5 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of M5 into MD
+XMD   Y2 Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sets V(X2) and the coefficient
+XSTY  Y2 NPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.13 uA trickle: Y2 above X2 at start
+CW_Y2 Y2 VSS 3f  $ est. wire
+* amplifier AB: PMOS pair (X2, Y2 at 0.42 ... 0.59 V), X2 on the diode side
+XABT  TB2 NPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail 4.8 uA
+XRAB1 TB2 SA1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.81  $ 50k degeneration
+XRAB2 TB2 SA2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.81
+XAB1  NDA X2 SA1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ X2 up: G5 up, M5 down
+XAB2  G5  Y2 SA2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XABL1 NDA NDA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+XABL2 G5  NDA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRZB2 G5  NZ2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1.39  $ 10k zero
+XCCB2 NZ2 X2 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2  $ Cc 1 pF, as AI
+XM5   X2  G5 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ supplies fref*Csb*V(X2); regular Vt keeps G5 within AB's output range
+* three RC sections, ~3 MHz each: 0.05 % ripple needs one more than IREF_I
+XRGA  G5  G7A VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.1  $ 200k
+XCGA  G7A VDD sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03  $ 0.25 pF to VDD
+XRGB  G7A G7B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.1  $ 200k
+XCGB  G7B VDD sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03  $ 0.25 pF
+XRGC  G7B G7  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.1  $ 200k
+XCGC  G7  VDD sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51  $ 0.15 pF, + M7's own
+XM7   IREF_B G7 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy 1:1 of M5
+XG5P  G5 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: M5, M6 off
+XG7P  G7 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: M7 off
+CW_G5 G5 VSS 5f  $ est. wire
+CW_G7 G7 VSS 5f  $ est. wire
+CW_IB IREF_B VSS 20f  $ est. wire (to the ring)
 
 *---------------------------------------------------------------- VPRE buffer, gain 1/0.6
 * stage 1: PMOS lvt pair at 0.27..0.75 V, degenerated; NMOS lvt mirror load.

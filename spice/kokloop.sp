@@ -29,7 +29,7 @@
 + P0 P1 P2 P3 P4 P5 P6 P7
 + VDD_RING VDD_BUF VDD_DIV VDD_PFD VDD_CP VDD_LF VDD_BIAS VSS
 
-xbias REF PD PRE0 PRE1 PRE2 IREF_I IREF_P VPRE VDD_BIAS VSS bias
+xbias REF PD PRE0 PRE1 PRE2 IREF_I IREF_P IREF_B VPRE VDD_BIAS VSS bias
 
 xpfd REF DIV UP UPB DN DNB PERR VDD_PFD VSS pfd
 
@@ -39,7 +39,8 @@ xcpp UP UPB DN DNB IREF_P TP0 TP1 TP2 TP3 TP4 TP5 TP6 EN VP VDD_CP VSS cp
 
 xlf VI VP PRESET VPRE VDD_LF VSS lf
 
-xring VI VP B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD_RING VSS ring
+* the ring's bands from the bias block's band reference
+xring VI VP IREF_B B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD_RING VSS ring
 
 * phase buffers: P(k) = INP, its complement 180 degrees away = INN
 xb0 S1P S1N P0 T0 VDD_BUF VSS phbuf

@@ -44,18 +44,22 @@ Ebuf VP0 VSS VI VSS 1
 Gpre VI VPRE cur = (v(VI)-v(VPRE)) / 1k * (v(PRESET,VSS) > 0.9 ? 1 : 0)
 .ends lf_bh
 
-* ---- bias: 10 uA and 20 uA sourced into the pumps, VPRE ladder of 8 taps.
-.subckt bias_bh REF PD PRE0 PRE1 PRE2 IREF_I IREF_P VPRE VDD VSS
+* ---- bias: 10 uA and 20 uA sourced into the pumps, 9.5 uA into the ring's
+* ---- band diode, VPRE ladder of 8 taps.
+.subckt bias_bh REF PD PRE0 PRE1 PRE2 IREF_I IREF_P IREF_B VPRE VDD VSS
 Ii VDD IREF_I 10u
 Ip VDD IREF_P 20u
+Ib VDD IREF_B 9.5u
 Bpre VPRE VSS V = 0.45 + 0.8/7 * (v(PRE0)+2*v(PRE1)+4*v(PRE2))/v(VDD,VSS)
 Rref REF VSS 1meg
 .ends bias_bh
 
 * ---- ring: a phase integrator. f = f0 + Ki (VI - V0) + Kp (VP - V0), in cycles:
 * theta' = f. K = 300 MHz/V, Kp/K = 0.4. Eight phases 45 degrees apart.
-.subckt ring_bh VI VP B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
+.subckt ring_bh VI VP IBAND B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
 .param f0=800e6 v0=0.85 ki=180e6 kp=120e6
+* IBAND: the band diode's load only
+Rib IBAND VSS 80k
 * the integrator is off at the operating point (time = 0), so theta starts at 0
 Gth VSS th cur = (f0 + ki*(v(VI,VSS)-v0) + kp*(v(VP,VSS)-v0)) * 1e-12 * (time > 0 ? 1 : 0)
 Cth th VSS 1p

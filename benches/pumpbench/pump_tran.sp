@@ -29,14 +29,14 @@ RDIV divsrc div 50
 
 * Wire the blocks as in the top level. The bias settling run under mismatch
 * ties the pfd's REF input low instead, so that the pumps idle.
-xbias ref pd pre0 pre1 pre2 iref_i iref_p vpre vdd_bias 0 bias
+xbias ref pd pre0 pre1 pre2 iref_i iref_p iref_b vpre vdd_bias 0 bias
 xpfd $pfd_ref div up upb dn dnb perr vdd_pfd 0 pfd
 xcpi up upb dn dnb iref_i ti0 ti1 ti2 ti3 ti4 ti5 ti6 en cpi_out vdd_cp 0 cp
 xcpp up upb dn dnb iref_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 en cpp_out vdd_cp 0 cp
 VAMI cpi_out vi 0
 VAMP cpp_out vp 0
 xlf vi vp preset vpre vdd_lf 0 lf
-xring vi vp b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring 0 ring
+xring vi vp iref_b b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring 0 ring
 
 * PERR load: a logic input and its wire
 XLPN perrl perr 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

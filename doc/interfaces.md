@@ -26,6 +26,7 @@ circuits were drawn. Ports and their order are those of the architecture plan
 | ring gain | K = Ki + Kp | rad/s/V at the band's lock point; Kp/K ≈ 0.4, a ratio of device widths |
 | reference current, integral | IREF_I | ≈ 10 µA at tt (fref·Csc·VR), sourced by `bias` into the pump's IREF pin |
 | reference current, proportional | IREF_P | ≈ 20 µA at tt (VR/Rb), sourced by `bias` into the pump's IREF pin |
+| band reference current | IREF_B | ≈ 9.5 µA at tt (fref·Csb·Vgs), falling about 26 % from −40 to 125 °C, sourced by `bias` into the ring's IBAND pin |
 | pump current | cp OUT | I = IREF·TRIM/16, TRIM = T[6:0] = 16 … 127 |
 | C1 | VI to VSS | ≈ 60 pF kit MIM |
 | Rp ∥ Cp | VP to VP0 | ≈ 18 kΩ poly ∥ ≈ 0.7 pF (VP's own capacitance included) |
@@ -55,10 +56,15 @@ transistor unity-gain buffer of VI able to take the proportional pump's current
 pulses; a transmission gate joins VI to VPRE while PRESET is high; leakage on VI
 ≤ 1 nA at 125 °C.
 
-**ring** — VI VP B0 … B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS. Four
-differential stages, each starved lightly from both ports; B[5:0] chooses the
-band (coarse current range × switched-MIM bands), frequency monotonic in the
-code and in VI and VP. Phases P0 … P7 = S1P S2P S3P S4P S1N S2N S3N S4N.
+**ring** — VI VP IBAND B0 … B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS.
+Four differential stages starved by one current. IBAND takes IREF_B into a
+diode (3 units of W 0.84 L 2 at 0.5 … 0.8 V), and every band current is a
+mirror of it, switched by the B bits: B5 B4 choose one of four levels (two
+switched MIM capacitors and a current step), B[3:0] the current within the
+level. VI and VP steer a reference tail in a native pair against VC ≈ 0.49·VDD,
+so each band spans a like ratio; no current is set by a gate at VDD or a
+logic level. Frequency is monotonic in the code and in VI and VP. Phases
+P0 … P7 = S1P S2P S3P S4P S1N S2N S3N S4N.
 
 **phbuf** — INP INN OUT OUTD VDD VSS. Differential to CMOS; OUT drives one lane
 load, OUTD a small tap (P0's drives the divider, the other seven an equal dummy
@@ -70,13 +76,15 @@ a change of N. RSTB low holds the divider in reset. DIV is a CMOS clock at
 fCK/N. Calibration: a 14-bit ripple counter C[13:0] on a ÷2 of CK, counting while
 CALEN (retimed inside) is high, cleared by CALCLR, static when stopped.
 
-**bias** — REF PD PRE0 PRE1 PRE2 IREF_I IREF_P VPRE VDD VSS. PD high powers it
-down. VR ≈ 0.9 V. IREF_I = fref·Csc·VR from a switched-capacitor resistor of
+**bias** — REF PD PRE0 PRE1 PRE2 IREF_I IREF_P IREF_B VPRE VDD VSS. PD high
+powers it down. VR ≈ 0.9 V. IREF_I = fref·Csc·VR from a switched-capacitor resistor of
 kit MIM clocked by REF; IREF_P = VR/Rb, Rb the same poly as Rp. Both are
 sourced out of the pin into the pump's IREF diode (at 0.5 … 0.9 V). VPRE =
 0.45 V + PRE·(0.8/7) V (eight taps spanning VI's usable range) as a ratio of the
 ladder, able to charge C1 through the preset gate within 1 µs. Settles within
-2 µs of start-up; fref ripple on IREF_I ≤ 1 %.
+2 µs of start-up; fref ripple on IREF_I ≤ 1 %. IREF_B = fref·Csb·Vgs(MD), a
+second switched capacitor on the same clock phases, with MD at a low density
+so that IREF_B falls with temperature; its fref ripple stays under 0.05 %.
 
 **lane_load** (bench cell) — IN VDD VSS (the plan lists IN VSS; the samplers' inverters need their supply, so VDD is added). A lane's clock spine: a π of 400 µm met3
 (47 Ω, 35 fF each end) and four sampler clock inputs, each a kit inverter

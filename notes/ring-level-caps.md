@@ -1,0 +1,27 @@
+# ring: the capacitor levels first missed their neighbours
+
+**Symptom.** The first four-level ring (CA 26 fF, CB 24 fF) gave at tt 25 °C,
+VI = 0.45 V: band 15 at 524 MHz above band 16 at 473 MHz (the code was not
+monotonic), and band 31 topped out at 730 MHz at VI = 1.25 V below band 32's
+750 MHz at 0.45 V (no overlap). The bands also spanned only 8 to 21 %.
+
+**Cause.** CB was too small for level 0 to stay below level 1, and CA too
+large for level 1 to reach level 2. The short spans came from the pair
+leaving part of its tail on at VI = 0.45 V (notes: ring-tune-steering) and a
+tuning twin of half a unit.
+
+**Fix.** CA 19 fF (MIM 3.0 × 3.0), CB 40 fF (4.4 × 4.4), tuning twins of
+2/3 of a unit at full steer. At tt the vco bench finds the code monotonic at
+both ends of VI, the least overlap 62.6 % at −40 °C and 61.1 % at 125 °C, and
+band spans of about 36 % (band 0), 31 % (band 32) and 14 % (band 63).
+
+**Still open.** At ss 125 °C the vco bench reads band 31's top at 681.1 MHz
+and band 32's bottom at 681.0 MHz, an overlap of 0.13 % against the 10 % row.
+ring_tb's settled periods give 675 and 652 MHz there (about 20 %): the vco
+bench's early periods read level 2 up to 4 % fast. A CA about 10 % larger
+would move level 1 down by about 3 % and restore the margin in both benches;
+it is not yet made.
+
+**Run.** `signoff sim signoff/kokloop.toml vco --corner tt` and `--corner
+ss` (tuning.csv of each run), and `signoff sim benches/blocks.toml ring_tb
+--corner ss`.
