@@ -11,15 +11,15 @@ scratch copy of that deck.
 
 | attempt | change | tt drift (%) | ss drift (%) | ff drift (%) | f_low / f_high (MHz), tt, ss, ff | least level overlap (%), tt, ss, ff |
 |---|---|---|---|---|---|---|
-| 1 | IREF_B −12 % (MD 2 µA a square), all legs and the pair's tail from IBAND | −9.1 … +6.7 | −5.1 … +9.9 | −15.6 … +0.8 | 334/1297, 308/1117, 369/1443 | 54, −49, 60 |
-| 2 | code steps and tail from VINC, a Vgs step over poly (+8 %) | −5.9 … +10.3 | −2.4 … +13.1 | −12.3 … +4.1 | 327/1307, 297/1109, 369/1497 | 52, −48, 58 |
-| 3 | tail from VTAIL (+20 %), pair 68 kΩ, VC 0.49·VDD | −4.9 … +10.3 | −1.3 … +12.0 | −11.6 … +5.5 | 322/1312, 287/1110, 368/1508 | 57, −13, 60 |
-| 4 | IREF_B −26 % (MD 16× wider), level legs from VTAIL in the faster levels | −5.2 … +3.0 | −0.9 … +6.2 | −12.1 … −1.5 | 317/1297, 298/1093, 341/1502 | 60, 19, 60 |
-| 5 | 5 base units from VTAIL, VINC a blend with one IBAND unit | −5.4 … +6.0 | −1.4 … +9.8 | −12.4 … +1.0 | 321/1298, 280/1094, 362/1502 | 60, 22, 61 |
-| 6 | 2 base units from VTAIL | −5.7 … +3.3 | −1.7 … +6.1 | −12.6 … −1.6 | 319/1297, 291/1094, 350/1499 | 60, 20, 61 |
+| 1 | IREF_B −12 % (MD 2 µA a square), all legs and the pair's tail from IBAND | −9.1 … +6.7 | −5.1 … +9.9 | −15.6 … +0.8 | 356/1297, 339/1117, 372/1443 | 54, −49, 60 |
+| 2 | code steps and tail from VINC, a Vgs step over poly (+8 %) | −5.9 … +10.3 | −2.4 … +13.1 | −12.3 … +4.1 | 360/1307, 336/1109, 379/1497 | 52, −48, 58 |
+| 3 | tail from VTAIL (+20 %), pair 68 kΩ, VC 0.49·VDD | −4.9 … +10.3 | −1.3 … +12.0 | −11.6 … +5.5 | 346/1312, 322/1110, 371/1508 | 57, −13, 60 |
+| 4 | IREF_B −26 % (MD 16× wider), level legs from VTAIL in the faster levels | −5.2 … +3.0 | −0.9 … +6.2 | −12.1 … −1.5 | 334/1297, 299/1093, 381/1502 | 60, 19, 60 |
+| 5 | 5 base units from VTAIL, VINC a blend with one IBAND unit | −5.4 … +6.0 | −1.4 … +9.8 | −12.4 … +1.0 | 323/1298, 295/1094, 378/1502 | 60, 22, 61 |
+| 6 | 2 base units from VTAIL | −5.7 … +3.3 | −1.7 … +6.1 | −12.6 … −1.6 | 329/1297, 297/1094, 380/1499 | 60, 20, 61 |
 
-f_low is band 0 at VI = 0.45 V and f_high band 63 at 1.25 V, the worse of the
-two temperature ends; the overlap is that of the level boundaries (bands 15,
+f_low is band 0 at VI = 0.45 V (the higher of the two temperature ends) and
+f_high band 63 at 1.25 V (the lower); the overlap is that of the level boundaries (bands 15,
 31, 47 against the next), at either end. The negative overlaps of attempts 1
 to 3 at ss are level 3's bottom above level 2's top at 125 °C.
 
@@ -32,7 +32,7 @@ range, the drift falls by 5 to 7 % for every doubling of the current, so a
 reference that cancels the bottom of VI overshoots the top. The rising
 references (VINC, VTAIL) took most of this out from attempt 3 on.
 (3) The corner: at the same code and frequency the ring drifts about 10 %
-more at ss than at ff (+5.9 % against −4.9 % at band 32, VI = 0.45 V, attempt
+more at ss than at ff (+6.2 % against −4.6 % at band 32, VI = 0.45 V, attempt
 6). Switched-capacitor and poly references both have a relative coefficient
 that moves the other way between corners (IREF_B falls 24 % at ss and 28 % at
 ff), and the Vgs-step references derived from IBAND vary only ±4 % between
@@ -40,15 +40,17 @@ corners, so blending them moves the corner spread by under 1 %.
 The top bands (level 3 at ff, above 1.1 GHz) run deep in compression, where
 no current moves the frequency much: −12.6 % at band 63, VI = 1.25 V, ff.
 
-**Fix (partial).** Attempt 6 is kept: tt lies within −5.7 … +3.3 % (band 63
-at VI = 1.25 V is the only point over 5 %), ss within −1.7 … +6.1 % and ff
-within −12.6 … −1.6 %; over the bands that hold 400 … 800 MHz (0 … 32) tt is
-−2.9 … +3.3 %, ss +1.8 … +6.1 % and ff −8.0 … −1.6 %. The corner spread is
-fixed per die, so the next step is a trim of the reference's coefficient
-(the share of VTAIL in the base, two bits) set at test, and a faster stage so
-that the top level stays out of compression. The top of the range also fell:
-f_high at ss 125 °C is 1094 MHz against 1250 MHz, because level 3's current
-range was set for drift, not for the ss corner's compression.
+**Fix (partial).** Attempt 6 is kept. On ring_tb itself (IREF_B from the
+bias run: 10.54 / 7.84 µA at tt, 12.10 / 9.23 µA at ss, 9.05 / 6.53 µA at
+ff, −40 / 125 °C) it drifts −5.6 … +3.7 % at tt (band 63 at VI = 1.25 V is
+the only point over 5 %), −1.7 … +6.4 % at ss and −12.6 … −1.3 % at ff.
+Over the bands that hold 400 … 800 MHz (0 … 32) that is −2.4 … +3.7 % at tt,
++2.2 … +6.4 % at ss and −7.8 … −1.3 % at ff. The corner spread is fixed per
+die, so the next step is a trim of the reference's coefficient (the share of
+VTAIL in the base, two bits) set at test, and a faster stage so that the top
+level stays out of compression. The top of the range also fell: band 63
+reaches 1095 MHz at ss 125 °C against the 1250 MHz margin, because level
+3's current range was set for drift, not for the ss corner's compression.
 
 **Run.** `signoff sim benches/blocks.toml ring_tb --corner tt` (and ss, ff)
-for attempt 6.
+for attempt 6; about 25 minutes a corner, 45 at ff.

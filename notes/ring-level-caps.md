@@ -15,13 +15,19 @@ tuning twin of half a unit.
 both ends of VI, the least overlap 62.6 % at −40 °C and 61.1 % at 125 °C, and
 band spans of about 36 % (band 0), 31 % (band 32) and 14 % (band 63).
 
-**Still open.** At ss 125 °C the vco bench reads band 31's top at 681.1 MHz
-and band 32's bottom at 681.0 MHz, an overlap of 0.13 % against the 10 % row.
-ring_tb's settled periods give 675 and 652 MHz there (about 20 %): the vco
-bench's early periods read level 2 up to 4 % fast. A CA about 10 % larger
-would move level 1 down by about 3 % and restore the margin in both benches;
-it is not yet made.
+**Still open.** The level boundaries move with the corner, as the levels
+run at different compression.
+- ss 125 °C: the vco bench reads band 31's top at 681.1 MHz and band 32's
+  bottom at 681.0 MHz, an overlap of 0.13 % against the 10 % row. ring_tb's
+  settled periods give 675 and 652 MHz there (about 20 %): the vco bench's
+  early periods read level 2 up to 4 % fast.
+- ff: band 16 starts 0.32 % below band 15 at VI = 0.45 V (542.1 against
+  543.9 MHz at −40 °C, 528.3 against 530.1 MHz at 125 °C), so the code is
+  not monotonic there, and band 0 starts at 387 MHz at −40 °C, over the
+  380 MHz margin.
+CA and CB both about 10 % larger would move level 1 down about 3 % and
+level 0 down about 4 %, which answers all three; it is not yet made.
 
-**Run.** `signoff sim signoff/kokloop.toml vco --corner tt` and `--corner
-ss` (tuning.csv of each run), and `signoff sim benches/blocks.toml ring_tb
+**Run.** `signoff sim signoff/kokloop.toml vco --corner tt` (and ss, ff;
+tuning.csv of each run), and `signoff sim benches/blocks.toml ring_tb
 --corner ss`.
