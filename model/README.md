@@ -3,7 +3,9 @@
 Each analog block has a SystemVerilog real-number model here, and
 `kokloop_model` joins them with the top level's pins in logic form. The models
 are event driven: the ring's edges are solved from its phase, which is carried
-in closed form along the filter's trajectory, so there is no fixed time step.
+in closed form along the filter's trajectory, so the ring needs no time step.
+While a pump drives or the preset moves VI, the filter takes the pumps'
+currents again every 1 ns, because their compliance follows VI and VP.
 They run in Icarus (`iverilog -g2012`); 40 µs of loop at 800 MHz takes about
 2 s.
 
