@@ -186,3 +186,116 @@ def spur_dbc(df1, fref):
     if not (df1 > 0 and math.isfinite(df1)) or not (fref > 0 and math.isfinite(fref)):
         raise MeasureError("no frequency deviation at fref (%g Hz): the spur was not measured" % df1)
     return 20 * math.log10(df1 / (2 * fref))
+
+
+# ------------------------------------------------------------- band table
+def band_table(fl, fh):
+    """Checked arrays of a band table: each code's frequency at the bottom and
+    at the top of VI's range. Every band must rise over VI."""
+    fl = np.asarray(fl, dtype=float)
+    fh = np.asarray(fh, dtype=float)
+    if fl.ndim != 1 or fl.shape != fh.shape or fl.size < 2:
+        raise MeasureError("a band table needs two equal rows of two bands or more")
+    if not (np.all(np.isfinite(fl)) and np.all(np.isfinite(fh))):
+        raise MeasureError("a band table holds a frequency that is not finite")
+    if np.any(fl <= 0):
+        raise MeasureError("band %d has no frequency at the bottom of VI" % np.nonzero(fl <= 0)[0][0])
+    low = np.nonzero(fh <= fl)[0]
+    if low.size:
+        raise MeasureError("band %d does not rise over VI (%.4g to %.4g)" % (low[0], fl[low[0]], fh[low[0]]))
+    return fl, fh
+
+
+def overlap_min_pct(fl, fh):
+    """Least overlap of adjacent bands, as a share of the narrower band's
+    span, in %, and the lower code of that pair. The overlap of b and b + 1
+    is min(fh) - max(fl) of the two, so a step whose frequency falls counts
+    only what the two spans share."""
+    fl, fh = band_table(fl, fh)
+    span = fh - fl
+    share = (np.minimum(fh[:-1], fh[1:]) - np.maximum(fl[:-1], fl[1:])) / np.minimum(span[:-1], span[1:])
+    b = int(np.argmin(share))
+    return 100 * float(share[b]), b
+
+
+def steps_down(fl, fh):
+    """Code steps b -> b + 1 whose frequency falls at either end of VI, by b."""
+    fl, fh = band_table(fl, fh)
+    return [b for b in range(fl.size - 1) if fl[b + 1] < fl[b] or fh[b + 1] < fh[b]]
+
+
+def kept_bands(fl, fh, target, margin):
+    """Bands that a search with this margin can keep for target: the bottom
+    of VI at or below target * (1 - margin), the top at or above
+    target * (1 + margin)."""
+    fl, fh = band_table(fl, fh)
+    if not (target > 0 and math.isfinite(target)):
+        raise MeasureError("no target frequency (%r)" % target)
+    if not 0 <= margin < 1:
+        raise MeasureError("a margin of %r of the target keeps nothing" % margin)
+    return [b for b in range(fl.size) if fl[b] <= target * (1 - margin) and fh[b] >= target * (1 + margin)]
+
+
+def band_nearest(fl, fh, f):
+    """The band whose span holds f with its geometric centre nearest f."""
+    fl, fh = band_table(fl, fh)
+    inside = np.nonzero((fl <= f) & (fh >= f))[0]
+    if inside.size == 0:
+        raise MeasureError("no band holds %.4g" % f)
+    return int(min(inside, key=lambda b: (abs(math.log(math.sqrt(fl[b] * fh[b]) / f)), b)))
+
+
+# ---------------------------------------------------------- VI for a target
+def line_root(v0, f0, v1, f1, target):
+    """VI where the line through two measured points reaches target."""
+    vals = (v0, f0, v1, f1, target)
+    if not all(math.isfinite(x) for x in vals):
+        raise MeasureError("a line through a point that is not finite")
+    if v0 == v1 or f0 == f1:
+        raise MeasureError("no line through (%.4g, %.4g) and (%.4g, %.4g)" % (v0, f0, v1, f1))
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def vi_at(points, target):
+    """VI where f reaches target, by straight lines between measured (VI, f)
+    points whose f rises with VI; target must lie within them."""
+    pts = sorted(points)
+    if len(pts) < 2:
+        raise MeasureError("VI for a target needs two measured points or more")
+    v = [p[0] for p in pts]
+    f = [p[1] for p in pts]
+    if not all(math.isfinite(x) for x in v + f):
+        raise MeasureError("a measured point is not finite")
+    for k in range(len(pts) - 1):
+        if not (v[k + 1] > v[k] and f[k + 1] > f[k]):
+            raise MeasureError("f does not rise with VI between %.4g and %.4g V" % (v[k], v[k + 1]))
+    if not f[0] <= target <= f[-1]:
+        raise MeasureError("%.4g lies outside the measured %.4g ... %.4g" % (target, f[0], f[-1]))
+    for k in range(len(pts) - 1):
+        if f[k] <= target <= f[k + 1]:
+            return line_root(v[k], f[k], v[k + 1], f[k + 1], target)
+
+
+def secant_root(points, target):
+    """Next VI of a secant on measured (VI, f) points: the line through the
+    two nearest target in f. When target lies between measured points and
+    that line's root falls outside them, the line through the nearest point
+    on each side instead."""
+    if len(points) < 2:
+        raise MeasureError("a secant needs two measured points")
+    if not all(math.isfinite(x) for p in points for x in p):
+        raise MeasureError("a measured point is not finite")
+    near = sorted(points, key=lambda p: abs(p[1] - target))
+    v = line_root(near[0][0], near[0][1], near[1][0], near[1][1], target)
+    below = [p for p in points if p[1] <= target]
+    above = [p for p in points if p[1] > target]
+    if below and above:
+        a, b = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+        if not min(a[0], b[0]) <= v <= max(a[0], b[0]):
+            v = line_root(a[0], a[1], b[0], b[1], target)
+    return v
+
+
+def vi_margin(v, lo, hi):
+    """How far v lies inside lo ... hi; negative outside."""
+    return min(v - lo, hi - v)

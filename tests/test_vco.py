@@ -1,0 +1,334 @@
+# Band table, band search and VI measurements of the oscillator bench
+
+import math
+import os
+
+import pytest
+
+from measure import (MeasureError, band_nearest, band_table, kept_bands, line_root, overlap_min_pct,
+                     secant_root, steps_down, vi_at, vi_margin)
+import vco
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+# four bands, each 100 MHz wide at the bottom of VI and 200 MHz above it
+FL = [300.0, 380.0, 460.0, 540.0]
+FH = [500.0, 580.0, 660.0, 740.0]
+
+
+# ------------------------------------------------------------ band table
+@pytest.mark.parametrize("fl, fh", [
+    ([300.0], [500.0]),
+    ([300.0, 400.0], [500.0]),
+    ([300.0, float("nan")], [500.0, 600.0]),
+    ([300.0, 400.0], [500.0, float("inf")]),
+    ([0.0, 400.0], [500.0, 600.0]),
+    ([300.0, 400.0], [500.0, 400.0]),
+    ([300.0, 400.0], [500.0, 350.0]),
+    ([[300.0, 400.0]], [[500.0, 600.0]]),
+], ids=["one band", "unequal", "nan", "inf", "zero", "flat band", "falling band", "two rows"])
+def test_band_table_refuses(fl, fh):
+    with pytest.raises(MeasureError):
+        band_table(fl, fh)
+
+
+def test_overlap_of_rising_bands():
+    # each pair shares 580 - 380 = 120 of a 200 MHz span
+    pct, pair = overlap_min_pct(FL, FH)
+    assert pct == pytest.approx(60.0)
+    assert pair == 0
+
+
+def test_overlap_narrower_span_and_least_pair():
+    fl = [300.0, 380.0, 470.0]
+    fh = [500.0, 550.0, 600.0]
+    # pair 0: (500 - 380) / min(200, 170) = 70.59 %; pair 1: (550 - 470) / min(170, 130) = 61.54 %
+    pct, pair = overlap_min_pct(fl, fh)
+    assert pct == pytest.approx(100 * 80 / 130)
+    assert pair == 1
+
+
+def test_overlap_of_a_step_that_falls():
+    # band 1 starts below band 0 and ends above it: they share band 0's whole span
+    pct, pair = overlap_min_pct([400.0, 380.0], [600.0, 700.0])
+    assert pct == pytest.approx(100.0)
+    # the old form, fh(b) - fl(b + 1), would give 220 / 200 = 110 %
+
+
+def test_overlap_gap_is_negative():
+    # 20 MHz apart, the narrower span 180 MHz
+    pct, _ = overlap_min_pct([300.0, 520.0], [500.0, 700.0])
+    assert pct == pytest.approx(-100 * 20 / 180)
+
+
+def test_steps_down_at_either_end():
+    fl = [300.0, 320.0, 310.0, 330.0, 340.0]
+    fh = [500.0, 520.0, 540.0, 530.0, 550.0]
+    assert steps_down(fl, fh) == [1, 2]
+
+
+def test_steps_down_counts_a_step_once():
+    assert steps_down([300.0, 290.0], [500.0, 490.0]) == [0]
+    assert steps_down(FL, FH) == []
+
+
+def test_steps_down_refuses_bad_table():
+    with pytest.raises(MeasureError):
+        steps_down([300.0, float("nan")], [500.0, 600.0])
+
+
+# ------------------------------------------------------------- band search
+def test_kept_bands_by_margin():
+    m = 14 / 256
+    # 500 MHz: bottom <= 472.7, top >= 527.3
+    assert kept_bands(FL, FH, 500.0, m) == [1, 2]
+    # 400 MHz: bottom <= 378.1, top >= 421.9
+    assert kept_bands(FL, FH, 400.0, m) == [0]
+    # 700 MHz: band 3 only (740 >= 738.3)
+    assert kept_bands(FL, FH, 700.0, m) == [3]
+    assert kept_bands(FL, FH, 750.0, m) == []
+    assert kept_bands(FL, FH, 500.0, 0.0) == [0, 1, 2]
+
+
+def test_kept_bands_at_the_margin_exactly():
+    assert kept_bands([450.0, 600.0], [550.0, 700.0], 500.0, 0.1) == [0]
+    assert kept_bands([450.0001, 600.0], [550.0, 700.0], 500.0, 0.1) == []
+
+
+@pytest.mark.parametrize("target, margin", [(0.0, 0.05), (float("nan"), 0.05), (500.0, -0.1), (500.0, 1.0)])
+def test_kept_bands_refuses(target, margin):
+    with pytest.raises(MeasureError):
+        kept_bands(FL, FH, target, margin)
+
+
+def test_band_nearest_800():
+    fl = [600.0, 700.0, 790.0, 820.0]
+    fh = [780.0, 900.0, 1000.0, 1100.0]
+    # centres 684, 794, 889, 950 MHz: band 1 holds 800 and is nearest
+    assert band_nearest(fl, fh, 800.0) == 1
+    with pytest.raises(MeasureError):
+        band_nearest(fl, fh, 1200.0)
+
+
+# -------------------------------------------------------- VI for a target
+def test_line_root():
+    assert line_root(0.45, 400.0, 1.25, 600.0, 500.0) == pytest.approx(0.85)
+    assert line_root(0.45, 400.0, 1.25, 600.0, 700.0) == pytest.approx(1.65)
+
+
+@pytest.mark.parametrize("args", [
+    (0.45, 400.0, 0.45, 600.0, 500.0),
+    (0.45, 400.0, 1.25, 400.0, 500.0),
+    (0.45, float("nan"), 1.25, 600.0, 500.0),
+], ids=["same VI", "flat", "nan"])
+def test_line_root_refuses(args):
+    with pytest.raises(MeasureError):
+        line_root(*args)
+
+
+def test_vi_at_between_points():
+    pts = [(0.45, 700.0), (0.65, 750.0), (0.85, 790.0), (1.05, 820.0), (1.25, 845.0)]
+    assert vi_at(pts, 800.0) == pytest.approx(0.85 + 0.2 * 10 / 30)
+    assert vi_at(list(reversed(pts)), 700.0) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("pts, target", [
+    ([(0.45, 700.0), (0.65, 750.0)], 800.0),
+    ([(0.45, 700.0), (0.65, 750.0)], 650.0),
+    ([(0.45, 700.0), (0.65, 690.0), (0.85, 820.0)], 800.0),
+    ([(0.45, 700.0)], 700.0),
+    ([(0.45, 700.0), (0.45, 800.0)], 750.0),
+], ids=["above", "below", "not rising", "one point", "same VI"])
+def test_vi_at_refuses(pts, target):
+    with pytest.raises(MeasureError):
+        vi_at(pts, target)
+
+
+def test_secant_root_nearest_and_bracket():
+    pts = [(0.45, 400.0), (1.25, 600.0), (0.8, 480.0), (1.0, 540.0)]
+    # nearest two in f: 480 and 540 MHz
+    assert secant_root(pts, 500.0) == pytest.approx(0.8 + 0.2 / 3)
+    # beyond the points: the line through the two nearest, 600 and 540 MHz
+    assert secant_root(pts, 650.0) == pytest.approx(1.25 + 50 * 0.25 / 60)
+    # a nearest pair on one side that would leave the bracket: the bracket's line instead
+    pts = [(0.45, 400.0), (1.0, 590.0), (1.01, 590.1), (1.25, 612.0)]
+    assert secant_root(pts, 599.0) == pytest.approx(1.01 + 8.9 * 0.24 / 21.9)
+    with pytest.raises(MeasureError):
+        secant_root(pts[:1], 500.0)
+    with pytest.raises(MeasureError):
+        secant_root([(0.45, 400.0), (1.25, float("nan"))], 500.0)
+
+
+def test_secant_converges_on_a_curve():
+    """The bench's secant on f = 300 + 500 v - 150 v^2 MHz finds 650 MHz
+    (at v = 1) within its tolerance in three points or fewer."""
+    def f(v):
+        return 300 + 500 * v - 150 * v * v
+    pts = [(0.45, f(0.45)), (1.25, f(1.25))]
+    for runs in range(1, 5):
+        v = secant_root(pts, 650.0)
+        pts.append((v, f(v)))
+        if abs(pts[-1][1] - 650.0) <= vco.SECANT_TOL * 650.0:
+            break
+    assert runs <= 3
+    assert secant_root(pts, 650.0) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_vi_margin():
+    assert vi_margin(0.85, 0.45, 1.25) == pytest.approx(0.4)
+    assert vi_margin(0.5, 0.45, 1.25) == pytest.approx(0.05)
+    assert vi_margin(1.3, 0.45, 1.25) == pytest.approx(-0.05)
+
+
+# ------------------------------------------------------ the bench's decks
+def test_read_points_case():
+    lines = open(os.path.join(CASES, "vco_points.log")).read().splitlines()
+    res = vco.read_points(lines, 3, power=True)
+    assert res == [(pytest.approx(798.8421754), pytest.approx(1.726154)),
+                   (pytest.approx(781.0312257), pytest.approx(1.701322)),
+                   (pytest.approx(816.5113390), pytest.approx(1.751007))]
+
+
+@pytest.mark.parametrize("lines, power", [
+    (["point 0 f_mhz 800 power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz 800 power_mw 1.7", "point 0 f_mhz 801 power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 no oscillation"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz 800 power_mw -1"], True),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz -800 power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz nan power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 2 f_mhz 800 power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz 8o0 power_mw 1.7"], False),
+    (["point 0 f_mhz 800 power_mw 1.7", "point 1 f_mhz 800"], False),
+], ids=["missing", "twice", "no oscillation", "no power", "negative", "nan", "out of range", "garbled",
+        "short"])
+def test_read_points_refuses(lines, power):
+    with pytest.raises(MeasureError):
+        vco.read_points(lines, 2, power)
+
+
+def test_other_end():
+    assert vco.other_end(-40.0) == 125.0
+    assert vco.other_end(125.0) == -40.0
+    assert vco.other_end(25.0) == 125.0
+
+
+def test_header_at_other_temperature(tmp_path):
+    hdr = tmp_path / "header.sp"
+    hdr.write_text("* run at tt\n.option seed=1\n.temp -40.0\n.param vdd=1.8\n")
+    path, own = vco.header_at(str(hdr), 125.0, str(tmp_path))
+    assert own == -40.0
+    assert open(path).read() == "* run at tt\n.option seed=1\n.temp 125\n.param vdd=1.8\n"
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n.param vdd=1.8\n", ".temp 25\n.temp 125\n"],
+                         ids=["none", "two"])
+def test_header_at_refuses(tmp_path, text):
+    hdr = tmp_path / "header.sp"
+    hdr.write_text(text)
+    with pytest.raises(vco.BenchError):
+        vco.header_at(str(hdr), 125.0, str(tmp_path))
+
+
+def test_deck_sets_every_point():
+    pts = [{"code": 5, "vi": 0.45, "vp": 0.45, "vddr": 1.8, "vddb": 1.8, "guess": 0.0},
+           {"code": 40, "vi": 1.25, "vp": 0.85, "vddr": 1.71, "vddb": 1.71, "guess": 2e-9}]
+    text = vco.deck_text("test", "h.sp", "n.sp", 1.8, "3e-3", "table", pts, 5e-9)
+    assert "set num_threads=1" in text
+    assert "option reltol=3e-3" in text
+    for line in ("let pcode[1] = 40", "let pvi[0] = 0.45", "let pvp[1] = 0.85", "let pvr[1] = 1.71",
+                 "let pguess[1] = 2e-09", "let pguess[0] = 0"):
+        assert line in text
+    assert "xt7 t7 vddl 0 divtap" in text
+    assert "rise=3" in text and "rise=4" not in text
+
+
+# ------------------------------------------- the whole bench on stand-ins
+F0, RATIO, DROP = 300.0, 1.03, 0.9
+
+
+def standin_f(code, vi, temp, tempco, vdd=1.8):
+    """The stand-in ring's frequency in MHz, VP = VI (tests/cases/vco_standin.sp)."""
+    return F0 * RATIO ** code * (DROP if code >= 32 else 1) * (1 + 0.5 * vi) * (1 - tempco * (temp - 25)) * vdd / 1.8
+
+
+def standin_vi(code, f, temp, tempco):
+    return (f / standin_f(code, 0.0, temp, tempco) - 1) / 0.5
+
+
+def standin_figures(temp, other, tempco):
+    """The bench's figures on the stand-in, worked out from its formula."""
+    fl = [standin_f(c, 0.45, temp, tempco) for c in range(64)]
+    fh = [standin_f(c, 1.25, temp, tempco) for c in range(64)]
+    span = [h - l for l, h in zip(fl, fh)]
+    overlap = min((min(fh[b], fh[b + 1]) - max(fl[b], fl[b + 1])) / min(span[b], span[b + 1])
+                  for b in range(63))
+    holds = [b for b in range(64) if fl[b] <= 800 <= fh[b]]
+    b800 = min(holds, key=lambda b: abs(math.log(math.sqrt(fl[b] * fh[b]) / 800)))
+    m = 14 / 256
+    misses, margins = 0, []
+    for t in [50.0 * n for n in range(8, 17)]:
+        kept = [b for b in range(64) if fl[b] <= t * (1 - m) and fh[b] >= t * (1 + m)]
+        if kept:
+            vis = [standin_vi(b, t, other, tempco) for b in kept]
+            best = max(min(v - 0.45, 1.25 - v) for v in vis)
+            best = max(best, -0.4)
+        else:
+            best = max(min(standin_vi(b, t * (1 - m), temp, tempco) - 0.45,
+                           1.25 - standin_vi(b, t * (1 + m), temp, tempco)) for b in range(64))
+        misses += best < 0 or not kept
+        margins.append(best)
+    return {"f_low_mhz": fl[0], "f_high_mhz": fh[63], "overlap_min_pct": 100 * overlap, "code_steps_down": 1,
+            "band_800": b800, "v800_v": standin_vi(b800, 800, temp, tempco),
+            "kvco_mhz_per_v": 0.5 * standin_f(b800, 0.0, temp, tempco), "kp_ratio": 0.4, "ring_power_mw": 1.8,
+            "push_mhz_per_v": 800 / 1.8, "band_hold_misses": misses, "band_hold_margin_v": min(margins)}
+
+
+def run_standin(tmp_path, monkeypatch, temp, tempco, f0=F0):
+    netlist = tmp_path / "cells.sp"
+    text = open(os.path.join(CASES, "vco_standin.sp")).read()
+    netlist.write_text(text.replace("tempco=1.2e-3", "tempco=%g" % tempco).replace("f0=300e6", "f0=%ge6" % f0))
+    header = tmp_path / "header.sp"
+    header.write_text(open(os.path.join(CASES, "vco_standin_header.sp")).read().replace(".temp -40.0", ".temp %g" % temp))
+    run = tmp_path / "run"
+    run.mkdir()
+    for name, value in (("SIGNOFF_DIR", run), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "%g" % temp), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(vco, "LANE_LOAD", os.path.join(CASES, "vco_standin_lane.sp"))
+    vco.main()
+    return run
+
+
+def printed(text):
+    return {m[0]: float(m[1]) for m in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("temp, other, tempco", [(-40.0, 125.0, 1.2e-3), (125.0, -40.0, 2.5e-3)],
+                         ids=["cold, some missed", "hot, all missed"])
+def test_bench_on_standin(tmp_path, monkeypatch, capsys, temp, other, tempco):
+    run = run_standin(tmp_path, monkeypatch, temp, tempco)
+    got = printed(capsys.readouterr().out)
+    want = standin_figures(temp, other, tempco)
+    assert sorted(got) == sorted(want)
+    # a difference of two frequencies 3.5 % apart: 1e-5 on each is 1e-3 on the gain
+    for name in ("f_low_mhz", "f_high_mhz", "ring_power_mw"):
+        assert got[name] == pytest.approx(want[name], rel=1e-4), name
+    for name in ("kvco_mhz_per_v", "push_mhz_per_v"):
+        assert got[name] == pytest.approx(want[name], rel=2e-3), name
+    assert got["overlap_min_pct"] == pytest.approx(want["overlap_min_pct"], abs=0.01)
+    assert got["kp_ratio"] == pytest.approx(want["kp_ratio"], abs=1e-3)
+    for name in ("v800_v", "band_hold_margin_v"):
+        assert got[name] == pytest.approx(want[name], abs=1e-3), name
+    for name in ("code_steps_down", "band_800", "band_hold_misses"):
+        assert got[name] == want[name], name
+
+    # the table for the plot
+    rows = [line.split() for line in open(run / "tuning.csv")]
+    assert rows[0] == ["code", "fl", "fh"] and len(rows) == 65
+    assert float(rows[33][1]) == pytest.approx(standin_f(32, 0.45, temp, tempco), rel=1e-4)
+
+
+def test_bench_stops_without_oscillation(tmp_path, monkeypatch, capsys):
+    with pytest.raises(vco.BenchError, match="no oscillation"):
+        run_standin(tmp_path, monkeypatch, -40.0, 1.2e-3, f0=0)
+    assert " = " not in capsys.readouterr().out

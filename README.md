@@ -44,16 +44,19 @@ an extracted layout.
 
 Figures come from the runs of the benches as they now stand, each named in the
 table (`signoff sim signoff/kokloop.toml BENCH --corner C`, 2026-12-22 and 23,
-schematic); the oscillator bench is unchanged since the clean-clone CI run of
-commit 9c187b2 (2026-12-21), which its figures come from. CI now runs the lock
-at tt in the specification's two-run form (see "Lock" below); the whole
-transistor loop runs with `make lock`.
+schematic). The oscillator bench's figures come from its six runs of 2026-12-23
+(schematic), named "vco, six points" below:
+`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 2`.
+CI now runs the lock at tt in the specification's two-run form (see "Lock"
+below); the whole transistor loop runs with `make lock`.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| range_low (vco) | ≤ 400 MHz | 399.4 MHz at the worst point (ff, −40 °C); 147.7 … 399.4 MHz over tt, ss, ff at −40 and 125 °C | CI run of 9c187b2, bench vco |
-| range_high (vco) | ≥ 800 MHz | 1243 MHz at the worst point (ss, 125 °C); up to 2207 MHz | CI run of 9c187b2, bench vco |
-| band_overlap (vco) | ≥ 10 % | 25.8 % at the worst point (ss, −40 °C) | CI run of 9c187b2, bench vco |
+| range_low (vco) | ≤ 400 MHz | 399.5 MHz at the worst point (ff, −40 °C), inside the table's numerical spread of about 0.4 % at the slowest bands; 147.6 … 399.5 MHz over tt, ss, ff at −40 and 125 °C | vco, six points |
+| range_high (vco) | ≥ 800 MHz | 1243 MHz at the worst point (ss, 125 °C); up to 2207 MHz | vco, six points |
+| band_overlap (vco) | ≥ 10 % | 25.8 % at the worst point (ss, −40 °C, bands 31 and 32); 51.7 … 77.4 % at the other five | vco, six points |
+| band_hold (vco) | 0 targets missed | **missed at every point**: 5 of 9 targets (ss −40 °C) to 9 of 9 (ff at both ends); the best band needs VI up to 0.40 V or more outside 0.45 … 1.25 V at the other end, pending (notes: ring-band-hold-temperature) | vco, six points |
+| code_monotonic (vco) | 0 falling steps | **missed**: 1 step (31 → 32 at VI = 0.45 V) at tt 125 °C, ss 125 °C, ff −40 °C and ff 125 °C; 0 at tt and ss −40 °C, pending (notes: ring-code-31-32) | vco, six points |
 | phase_spacing (phases) | ≤ 8 ps | 0.35 ps at the worst corner (ss); 0.26 ps at tt, 0.004 ps at ff | phases, each corner |
 | phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **missed: 8.12 ps** (seed 9; ten seeds 3.44 … 8.12 ps), pending | phases, tt, `--samples 10` |
 | static_phase_error (pump) | ≤ 150 ps | 32.2 ps at the worst corner (ff); 12.1 ps at tt, 21.2 ps at ss | pump, each corner |
@@ -70,6 +73,43 @@ transistor loop runs with `make lock`.
 | logic_cases (logic) | ≥ 6 | 20 cases ran to their end | logic |
 | logic_reset (logic) | 0 | 0 unknown output bits after reset in Icarus; 309 flops, every one with an asynchronous reset (Yosys) | logic |
 | flow, logic power | | the flow is not built: pending | — |
+
+### Oscillator
+
+The oscillator bench (`benches/vco.py`) runs the ring with the loads that it
+sees in the top level: the eight phase buffers, a lane load on each output and
+the divider's input dummy (`spice/divtap.sp`) on each tap. VP follows VI, as the
+VP0 buffer holds it in the loop. Every band is run at VI = 0.45 V and 1.25 V,
+the ends of the pumps' compliance, which gives the range, the overlap of each
+pair of adjacent bands (the span that the two share, as a share of the narrower
+span) and the number of code steps whose frequency falls at either end. At the
+band whose span is centred nearest 800 MHz, VI is set for 800 MHz, and the bench
+measures the ring's gain with both ports and with VI alone (Kp/K), the ring's
+power, and the supply push, with the ring's and the buffers' supplies moved
+together by ±5 % of 1.8 V. The push is printed and gates nothing. It came to 299
+… 1011 MHz/V over the six points, against a ring gain of 106 … 460 MHz/V there
+(vco, six points).
+
+The band hold check follows the band search. For each target 50·N MHz (N = 8 …
+16) the bench lists the bands that the search can keep at the run's own
+temperature, those whose frequency lies at least 14/256 of the target below it
+at VI = 0.45 V and above it at 1.25 V. It runs each of them at the other
+temperature end at both ends of VI, and prints its drift. On the band whose VI
+for the target then lies nearest the middle of the range (by the line through
+its two ends), a secant on VI finds where it reaches the target. A target is
+missed when that VI lies outside 0.45 … 1.25 V or when no band is kept, and
+band_hold_margin_v is the least distance of that VI inside the range over all
+targets (negative when missed). A band that reaches its target nowhere within
+0.05 … 1.65 V reads −0.40 V. For a target with no band kept, the margin is the
+keep rule's own shortfall in VI. A run at −40 °C checks 125 °C and the other way
+round, and a run at another temperature checks the farther end.
+
+Each table point is one period, measured from the second rising crossing of S1P
+after the kick that starts the ring. The ring has not settled by then, and reads
+up to 5 % fast in bands 32 … 39 at tt 25 °C (notes: vco-bench-cost). A table
+measured from settled periods would take about 2.5 times as long and does not
+fit a run's share of the CI budget, so it stands in the pending list
+(`vco-settled-periods`).
 
 ### Lock
 
@@ -116,7 +156,7 @@ and the logic bench with its fault 2.
 | lock | tt (two-run form); ss and ff refuse at once | 14.6 min | about 15 core-min | lock, tt, on a machine loaded to about 7 of 8 cores |
 | pump | tt, ss, ff, 10 seeds at tt | 3.5 … 4.2 min a corner, 2.6 … 3.2 min a seed | about 40 core-min | pump, each corner and `--samples 10` (seeds three at a time) |
 | phases | tt, ss, ff, 10 seeds at tt | 0.9 … 1.1 min | about 13 core-min | phases, each corner and `--samples 10` |
-| vco | tt, ss, ff at −40 and 125 °C | about 2.6 min | about 16 core-min | vco, tt at −40 and 125 °C |
+| vco | tt, ss, ff at −40 and 125 °C | 3.0 … 4.7 min | about 22 core-min | vco, six points (two runs at once) |
 | logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 
 `make check` runs at most four benches at once, since eight runs on eight cores

@@ -18,7 +18,7 @@ pending list (`signoff/pending`) under their own key.
 | R1 — Kvco count too coarse | divider: a gated 14-bit ripple counter on a TSPC ÷2 of CK, CALEN retimed inside by two static flops (`spice/div.sp`); the logic counts ring/2 over 256 REF cycles at both ends of VI and sets TRIM = T·N/Δc (`rtl/cal.sv`); logic-bench cases with the model's gain at 0.5 and 3 times the nominal (6:1) at N = 8, 12, 16 | counter built and counting exactly (100 ÷2 periods read 100, held, cleared) at tt, ss, ff; K·Ii/N at 1.005 … 1.075 of the value T sets over the 6:1 gain and N = 8, 12, 16 (within ±20 %); the model bench's `gain_spread` not built yet | `signoff sim benches/blocks.toml div_tb --corner tt,ss,ff`, `cal_ok` = 1; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases gain_low_n8 … gain_high_n16 |
 | R2 — bandwidth ignores the ripple pole and the PFD's sampling | loop.py over gain × Rp·Cp × delay in the model bench, agreement with the full H | not built yet (model). The bring-up loop's numbers on the full G(s): 2.04 MHz, 0.80 dB | `python3 benches/behavioural/loopnumbers.py` (calculation) |
 | R3 — ring range at the corners | vco bench at every corner and both temperature ends on the first ring, before the band table was frozen (four points of the first full table ran; its ff run did not finish), then on the ring as it stands | met at all six points: f_low 147.7…399.4 MHz (≤ 400; ff −40 °C is the tightest, 0.6 MHz of margin), f_high 1243…2207 MHz (≥ 800) | CI run, bench vco |
-| R4 — a band that misses the target | bands overlap ≥ 50 % at tt (vco bench); binary search on B then the nearer of b and b + 1, a band kept only if its counts at both ends of VI clear the target by the margin, cal_fail at the code ends or after two re-searches (`rtl/band_search.sv`, `rtl/cal.sv`, `rtl/seq.sv`); logic-bench cases (table shifted half a step, target above the top band) | overlap 68.6 % at tt 25 °C (≥ 50 %), 51.7 % at tt −40 °C, 76.0 % at tt 125 °C, least 25.8 % (ss −40 °C) against the 10 % row; the band code is not monotonic at 31/32 when warm (notes: ring-code-monotonic); shifted table locks at N = 13; target above the top band ends in cal_fail (cause 1) 12.9 µs after reset with the pumps never enabled | CI run, bench vco; `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25`; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases band_shift_n13 and top_band |
+| R4 — a band that misses the target | bands overlap ≥ 50 % at tt (vco bench); binary search on B then the nearer of b and b + 1, a band kept only if its counts at both ends of VI clear the target by the margin, cal_fail at the code ends or after two re-searches (`rtl/band_search.sv`, `rtl/cal.sv`, `rtl/seq.sv`); logic-bench cases (table shifted half a step, target above the top band) | overlap 68.6 % at tt 25 °C (≥ 50 %), 51.7 % at tt −40 °C, 76.0 % at tt 125 °C, least 25.8 % (ss −40 °C) against the 10 % row; the band code is not monotonic at 31/32 at tt 125 °C, ss 125 °C, ff −40 °C and ff 125 °C (row code_monotonic, pending; notes: ring-code-31-32); shifted table locks at N = 13; target above the top band ends in cal_fail (cause 1) 12.9 µs after reset with the pumps never enabled | CI run, bench vco; `signoff sim signoff/kokloop.toml vco --corner tt --at temp=25`; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases band_shift_n13 and top_band |
 | R5 — damping on two biases | VP0 a transistor buffer of VI (`spice/lf.sp`, offset ≤ 5.3 mV); Kp/K a width ratio in the ring (VP devices 2/3 of the VI devices) | Kp/K 0.390…0.402 at the 800 MHz point over all six points; the model's ζ from Kp and Ki at the VI ends not built yet | CI run, bench vco (`kp_ratio`); `signoff sim benches/blocks.toml lf_tb` (offset) |
 | R6 — divider tap loads stage 1 unevenly | no ninth buffer; every buffer has an OUTD tap, P0's into the divider, the other seven into `divtap`, a copy of the divider's input stage; phases bench without mismatch, all eight spacings | systematic spacing error 0.25 ps at tt (< 1 ps); the bench runs the ring, buffers, taps and lane loads, not yet the whole top (pending `phases-full-top`) | CI run, bench phases, tt |
 | R7 — lock declared from a count | PERR from the PFD (`spice/pfd.sp`): a registered flag set when one side outlasts a delay line; lock = PERR clean for 64 cycles and the ring/2 count within one of M·N/2, windows launched on REF's falling edge, DIV's activity seen through a Gray counter (`rtl/lock_det.sv`); logic-bench cases | PERR built, window 340 ps at ff, 670 ps at ss, 470…480 ps at tt with mismatch (2 of 3 seeds); PERR low at the static phase error at tt, ss, ff; no lock declared with PERR held high, nor at exact frequency with a 1.03 ns phase error; lock held without a drop while the loop's REF swept −1 … +1 ns against the logic's clock with crossings moved at random within ±100 ps | `signoff sim benches/blocks.toml pfd_tb`; pump bench `perr_at_lock` = 0; `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), cases perr_held, phase_offset, sync_sweep |
@@ -29,7 +29,7 @@ pending list (`signoff/pending`) under their own key.
 
 | case | test or run | status | run that shows it |
 |---|---|---|---|
-| C1 — a band chosen at one temperature need not hold lock at the other end | frequency of the band chosen cold, at the same VI, hot | held: tt band 31 at VI 1.079 V gives 801.3 MHz at −40 °C and 720.7 MHz at 125 °C (−0.061 %/°C; the band tops out at 742 MHz hot); ff band 8 drifts −0.18 %/°C. Still open: pending `band-hold-over-temperature` | the ring's design runs (vco deck at tt and ff, −40 and 125 °C) |
+| C1 — a band chosen at one temperature need not hold lock at the other end | the vco bench's band hold check: for every target 50·N MHz, every band that the search can keep at one temperature end is run at the other, and the best must reach the target within VI = 0.45 … 1.25 V (row band_hold) | missed at every point: 5 of 9 targets (ss −40 °C) to 9 of 9 (ff at both ends); at a fixed band and VI the ring falls by 3 … 33 % from −40 to 125 °C against the search's 5.5 % margin; pending `kokloop:spec:band_hold` (notes: ring-band-hold-temperature) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 2` |
 | C2 — writing N after start-up keeps the old band and trim | an accepted write of N clears lock and the count of losses, holds the divider's RSTB low, takes N there and restarts at band search (`rtl/regs.sv`, `rtl/seq.sv`); logic-bench case | met in the model: after a loss (count at one) and a relock at N = 16, a write of N = 10 cleared lock and the count, N changed only with RSTB low, and the loop relocked at band 24 with K·Ii/N at 1.024 of its target | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), case n_change |
 | C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim benches/blocks.toml pfd_tb --corner ff,ss`; CI run, bench pump |
 | C4 — the half-cycle delay in G(s) overstates bandwidth | loop.py with H = G/(1+G*), G* the sampled sum, and the loop-gain target raised for margin at the low end | not built yet (loop.py); the rule stands in pending `model` | — |
@@ -46,8 +46,8 @@ list.
 | F7, G1 — CI would not fit a 2-core machine | the lock at tt in the two-run form, the pump's seeds without ring search, Kvco or spur and one run a VI point, the phases bench's short search runs; `make check` runs four benches at once and prints each run's start, wall time and the core-minute total | the four transistor benches' runs add up to about 84 core-minutes against their 110 (README, "Bench cost"); no run over 15 minutes | `signoff sim signoff/kokloop.toml BENCH` at each corner and `--samples 10`; CI run log (`make check`) |
 | F10 — the lock figure is the tail of the start-up | the lock bench runs until the error has held within 100 ps for 64 cycles and judges those 64, prints VI's slope over them and the start error measured with the pumps on; a run that never holds prints its best figure and fails | whole loop 80.1 ps from cycle 12 (start 1000.2 ps, VI −1.03 mV/µs); two-run form 97.4 ps from cycle 43 (start 1000.4 ps) | `make lock`; `signoff sim signoff/kokloop.toml lock --corner tt` |
 | F12 — block design runs cannot be repeated | `benches/blocks.toml` and `make blocks`; every command cited in `notes/` and `doc/` runs on a clean clone | cp_tb, lf_tb, bias_tb and pfd_tb ran through it at tt | `signoff sim benches/blocks.toml cp_tb --corner tt` and the others |
-| F13 — measurement code untested, defaults that pass | `tests/` (pytest, `make test`, run by `make check`): edge crossings, REF/DIV pairing, the settled window, slopes, integrals, the spur, both file readers and the bench-time report, each with a known answer, both orders where a worst or first is picked, and bad input that must fail; the PFD bench fails when PERR never fires | 93 tests pass | `make test` |
+| F13 — measurement code untested, defaults that pass | `tests/` (pytest, `make test`, run by `make check`): edge crossings, REF/DIV pairing, the settled window, slopes, integrals, the spur, both file readers and the bench-time report, the oscillator bench's band table (overlap, falling steps, kept bands), VI for a target and its secant, and its output reader, each with a known answer, both orders where a worst or first is picked, and bad input that must fail; the PFD bench fails when PERR never fires | 162 tests pass | `make test` |
 | F4 — the PFD has no reset | the logic holds its RSTB output low until the loop closes and releases it on REF's falling edge (`rtl/seq.sv`); the PFD model honours it | logic built: every case closes the loop through RSTB; the transistor PFD has no RSTB pin yet (pending `pfd-reset`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
 | F8 — the divider loads N without synchronisation | N reaches the divider only while RSTB is low, and the sequencer holds RSTB low through a change of N | logic built: no case changed N with the divider running; the transistor divider's side is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), check "N never changed while the divider ran" in every case |
-| G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; the vco bench's check of every target at each corner and temperature end is pending (`band-hold-over-temperature`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
+| G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; the vco bench checks every target at each corner and temperature end (row band_hold) and finds it missed at all six points, pending | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters); `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 2` |
 | G5 — the first DIV edge after release | PRESET and RSTB released on REF's falling edge (`rtl/seq.sv`); lock compares the count with M·N/2 | logic built, and the divider model's first edge comes ⌊N/2⌋ ring cycles after release; the transistor divider's first period is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
