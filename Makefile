@@ -56,10 +56,9 @@ lock:
 lock-corners:
 	for c in ss ff; do signoff sim benches/lock_whole.toml lock --corner $$c || exit 1; done
 
+# One call for all six points, since each call empties the bench's folder.
 sweeps:
-	@for c in $(CORNERS); do for t in -40 125; do \
-	  signoff sim signoff/kokloop.toml vco --corner $$c --at temp=$$t || exit 1; \
-	done; done
+	signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j $(JOBS)
 
 BLOCK_BENCHES := $(shell sed -n 's/^name = "\(.*_tb\)"$$/\1/p' benches/blocks.toml)
 

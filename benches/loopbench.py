@@ -183,19 +183,22 @@ class Loop:
     def master(self, block):
         return self.swap.get(block, block)
 
-    def ring_freq(self, code, vi, vp=None):
+    def ring_freq(self, code, vi, vp=None, iband_scale=1.0):
         """Frequency of the ring with its loads as in the loop (eight phase
         buffers, lane loads, P0's tap into a divider-input dummy and the others
         into theirs) at band `code`, VI = vi and VP = vp (VP = VI when vp is
-        None, as VP0 holds it in the loop)."""
+        None, as VP0 holds it in the loop), its IBAND at iband_scale times the
+        bias block's IREF_B."""
         vp = vi if vp is None else vp
-        key = (code, round(vi, 4), round(vp, 4))
+        key = (code, round(vi, 4), round(vp, 4), round(iband_scale, 6))
         if key in self._fcache:
             return self._fcache[key]
         f = None
         for tstop in RING_TSTOP:
-            text = self.ngspice("ring_c%d_vi%04d_vp%04d" % (code, int(round(vi * 1000)), int(round(vp * 1000))),
-                                self.ring_deck(code, vi, vp, tstop), may_fail=("t1", "t2"))
+            name = "ring_c%d_vi%04d_vp%04d" % (code, int(round(vi * 1000)), int(round(vp * 1000)))
+            if iband_scale != 1.0:
+                name += "_ib%+.4f" % (iband_scale - 1)
+            text = self.ngspice(name, self.ring_deck(code, vi, vp, tstop, iband_scale), may_fail=("t1", "t2"))
             m = re.findall(r"(?m)^fmhz = ([-+0-9.eE]+)", text)
             if m:
                 f = float(m[-1]) * 1e6
@@ -268,7 +271,7 @@ echo "cvp = $&cvp"
             raise BenchError("implausible ring port capacitances: VI %.3g F, VP %.3g F" % (cvi, cvp))
         return cvi, cvp
 
-    def ring_deck(self, code, vi, vp, tstop):
+    def ring_deck(self, code, vi, vp, tstop, iband_scale=1.0):
         vdd = self.vdd
         bits = "\n".join("VB%d b%d 0 %g" % (i, i, vdd if (code >> i) & 1 else 0) for i in range(6))
         phases = ["s1p", "s2p", "s3p", "s4p", "s1n", "s2n", "s3n", "s4n"]
@@ -310,7 +313,7 @@ end
 """ % (code, vi, vp, self.header, self.netlist,
             "\n".join(".include %s" % os.path.join(ROOT, i) for i in self.extra),
             os.path.join(ROOT, "benches", "cells", "lane_load.sp"), self.options,
-            vdd, vi, vp, self.iband(), bits, self.master("ring"), bufs, vdd, STEP, tstop, STEP,
+            vdd, vi, vp, self.iband() * iband_scale, bits, self.master("ring"), bufs, vdd, STEP, tstop, STEP,
             vdd / 2, first, vdd / 2, last, RING_PERIODS)
 
 

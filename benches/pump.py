@@ -20,11 +20,12 @@ EDGE = 100e-12
 TMAX = 400e-12             # 50 steps a reference cycle; the edges are breakpoints
 # trtol 1 as well moves the roots by 0.3 ps and doubles the time
 OPTIONS = "method=trap reltol=1e-4"
-N_BIAS = 80                # the bias settles in about 1.5 us
+N_BIAS = 150               # the band reference IREF_B settles within 1 % in 2.4 us at ss
 BIAS_DRIFT = 2e-3
 VI_POINTS = (0.45, 0.85, 1.25)
 VI_HOLD_TOL = 5e-3
 DV_RING = 0.04
+DI_BAND = 0.02             # the band reference moved by +-2 % for the ring's gain to it
 
 # Each VI point is one transient: a lead cycle, then DIV behind REF, then
 # ahead. The first cycle at each offset is not measured. The pumps' slopes
@@ -258,11 +259,19 @@ def main():
         if not (0 < kp < k):
             raise BenchError("VP-only gain %.1f MHz/V is outside 0...K (%.1f MHz/V)" % (kp / 1e6, k / 1e6))
         ki = k - kp
+        # the ring's gain to its band reference, for the reference's ripple
+        say("pump: ring gain of IREF_B, band %d, VI %.4f V" % (code, vlock))
+        ib = loop.iband()
+        kb = (loop.ring_freq(code, vlock, iband_scale=1 + DI_BAND)
+              - loop.ring_freq(code, vlock, iband_scale=1 - DI_BAND)) / (2 * DI_BAND * ib)
+        if not kb > 0:
+            raise BenchError("the ring's gain to IREF_B is not positive (%.4g Hz/A)" % kb)
         trim = lock_trim(k)
         figures += [("band", "%d" % code), ("vlock_v", "%.4f" % vlock),
                     ("kvco_mhz_per_v", "%.2f" % (k / 1e6)), ("kp_mhz_per_v", "%.2f" % (kp / 1e6)),
                     ("ki_mhz_per_v", "%.2f" % (ki / 1e6)), ("kp_over_k", "%.3f" % (kp / k)),
-                    ("trim", "%d" % trim)]
+                    ("trim", "%d" % trim), ("iband_ua", "%.4f" % (ib * 1e6)),
+                    ("kband_mhz_per_pct", "%.3f" % (kb * ib / 100 / 1e6))]
         say("pump: band %d, K %.1f MHz/V, Kp %.1f MHz/V, trim %d" % (code, k / 1e6, kp / 1e6, trim))
 
     # settle the bias alone
@@ -309,12 +318,21 @@ def main():
             raise BenchError("the lock point's root leaves %.1f ps of charge a cycle" % (residual * 1e12))
         a, b = cycle_window(len(offsets) - 1)
         inside = (t >= a) & (t <= b)
-        df1 = fundamental(t, ki * w["v(vi)"] + kp * w["v(vp)"], a, FREF)
+        # the ring's frequency moves with both control ports and with the
+        # band reference's ripple, summed with their phases
+        ibr = w["i(vamb)"]
+        df1 = fundamental(t, ki * w["v(vi)"] + kp * w["v(vp)"] + kb * ibr, a, FREF)
+        ib_mean = float(np.mean(ibr[inside]))
+        if not ib_mean > 0:
+            raise BenchError("no band reference current into the ring in the spur run")
         figures += [("residual_ps_lock", "%.2f" % (residual * 1e12)),
                     ("vi_ripple_mv", "%.4f" % (np.ptp(w["v(vi)"][inside]) * 1e3)),
                     ("vp_ripple_mv", "%.4f" % (np.ptp(w["v(vp)"][inside]) * 1e3)),
                     ("vi_fund_mv", "%.5f" % (fundamental(t, w["v(vi)"], a, FREF) * 1e3)),
                     ("vp_fund_mv", "%.5f" % (fundamental(t, w["v(vp)"], a, FREF) * 1e3)),
+                    ("iband_ripple_pct", "%.4f" % (100 * np.ptp(ibr[inside]) / ib_mean)),
+                    ("iband_fund_pct", "%.5f" % (100 * fundamental(t, ibr, a, FREF) / ib_mean)),
+                    ("df1_band_khz", "%.3f" % (kb * fundamental(t, ibr, a, FREF) / 1e3)),
                     ("df1_khz", "%.3f" % (df1 / 1e3))]
         for s in ("bias", "pfd", "cp", "lf"):
             p_mw = -integral(t, w["i(vs_%s)" % s], a, b) / (b - a) * loop.vdd * 1e3

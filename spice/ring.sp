@@ -1,8 +1,64 @@
-* ring -- kokloop ring oscillator
-.subckt ring VI VP IBAND B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
+* ring -- kokloop ring oscillator: four pseudo-differential current-starved
+* stages, eight phases 45 degrees apart, two control ports, 64 bands whose
+* currents are mirrored from the bias block's band reference.
+*
+* Ports: VI VP IBAND B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
+*   VI       integral control, usable 0.45 ... 1.25 V (the pumps' compliance);
+*            gate input only; frequency rises with VI
+*   VP       proportional control; in the loop VP sits at VP0 = VI (the lf
+*            buffer); gate input only; frequency rises with VP
+*   IBAND    band reference in: the bias block's IREF_B (fref*Csb*Vgs, about
+*            9.5 uA at tt, falling about 26 % from -40 to 125 C), sunk by a
+*            diode of three units (NMOS W 0.84 L 2)
+*   B0..B5   band code, CMOS 0/VDD, static while the loop runs
+*   S1P..S4N the eight ring nodes, rail to rail;
+*            phases P0..P7 = S1P S2P S3P S4P S1N S2N S3N S4N
+*   VDD VSS  1.8 V supply, ground
+*
+* Circuit.
+*   No current here is set by a gate at VDD or at a logic level: every leg
+*   is a unit NMOS (W 0.84 L 2) mirrored from one of three references, and
+*   the band bits only switch legs and capacitors.
+*   - IBAND: falls with temperature. It cancels the starved stage's own
+*     drift, which at a constant current rises hot at low current and falls
+*     hot near compression (notes: ring-band-drift-attempts).
+*   - VINC: a Vgs step over a poly resistor (rising with temperature) plus
+*     one IBAND unit: flat over temperature. It feeds the code steps, whose
+*     higher currents compress more.
+*   - VTAIL: the Vgs step alone, +14 % from -40 to 125 C. It feeds the
+*     tuning pair's tail and part of the base in the faster levels.
+*   Tuning: a degenerated native pair steers a tail of two VTAIL units
+*   between VI with VP (2/3 of VI's width: Kp/K = 0.4 by widths, design
+*   review R5) and VC, a ratio of VDD near mid-range. The VI side's share is
+*   copied into VTUNE, and every band leg has a twin from VTUNE, so each
+*   band spans a like ratio over VI's range.
+*   VBP: the legs sum into a wide PMOS diode, copied 4:1 into every stage's
+*   header and through a quarter scale branch (VBN) into every footer, so
+*   both edges of every stage are starved by the same current.
+*   Stage: two inverters (P and N halves) on the stage's starved rails, with
+*   a cross-coupled inverter pair of 0.6 their strength that keeps P and N
+*   complementary and takes the ring out of the common-mode latched state
+*   (design review F9). Stages 2..4 take the previous stage crossed, stage 1
+*   takes S4 straight: one differential inversion round the loop.
+*
+* Band code B[5:0], frequency rising with the code:
+*   B5 B4 choose one of four levels: level 0 has CA and CB on every ring
+*   node, level 1 CA, levels 2 and 3 neither; level 3 adds 25 VINC units.
+*   B[3:0] add 1, 2, 4, 8 VINC units within a level (a 1.6:1 current range).
+*   CA and CB are kit MIM units to VSS through kit NMOS switches; off, each
+*   plate is held at VDD/2 by a 500 kOhm poly resistor, so that it never
+*   swings below VSS (notes: ring-mim-plate-float).
+*
+* Budgets (design review R3, R4, F1): power <= 4.5 mW at tt, 800 MHz; drift
+* at fixed VI <= 5 % from -40 to 125 C in every band at every corner; the
+* range 400 ... 800 MHz with margin (f_low <= 380 MHz at ff -40 C, f_high
+* >= 1.25 GHz at ss 125 C on the schematic); adjacent bands overlap >= 10 %.
+* Measured: FIGURES
 
 * Junctions: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um.
 * Wire loads are estimates until the cell is drawn (marked "est. wire").
+
+.subckt ring VI VP IBAND B0 B1 B2 B3 B4 B5 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
 
 * ---- band reference in: IBAND from bias, 9.5 uA at tt, -26 % from -40 to 125 C
 XNBD IBAND IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; diode, 3 units: every leg below is this unit W 0.84 L 2 (3.2 uA)
@@ -126,44 +182,73 @@ XPB4 B4N B4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 CwB5 B5N VSS 5f
 * est. wire
 CwB4 B4N VSS 5f
-XCA1P S1P KA1P sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0  ; CA 19 fF: level 1 starts just below level 2
+* Off, a capacitor's plate would float: it swings about 1.6 V with its ring
+* node, reaches below VSS, and its switch's junction charges it over
+* microseconds, moving the ring's frequency by 0.3 % after a band change.
+* A 500 kOhm poly resistor holds each plate's average at VPL = VDD/2, where
+* the swing reverse-biases every junction. It is linear, so it rectifies
+* nothing, and it is an open against the 21 fF at the ring's frequency
+* (9.5 kOhm at 800 MHz); with the plate's 24 fF it settles in 12 ns. On, it
+* draws 1.8 uA through the switch.
+XRL1 VDD VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm
+XRL2 VPL VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm: VPL = VDD/2
+XCPL VPL VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  ; 0.25 pF: holds VPL
+* est. wire: VPL runs to the 16 plates
+CwPL VPL VSS 5f
+XRA1P KA1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB1P KB1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA1N KA1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB1N KB1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA2P KA2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB2P KB2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA2N KA2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB2N KB2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA3P KA3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB3P KB3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA3N KA3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB3N KB3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA4P KA4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB4P KB4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA4N KA4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
+XRB4N KB4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XCA1P S1P KA1P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15  ; CA 21 fF: level 1 starts below level 2 at every corner
 XWA1P KA1P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch: R_on x C << a stage delay
-XCB1P S1P KB1P sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4  ; CB 40 fF: level 0 starts just below level 1
+XCB1P S1P KB1P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61  ; CB 44 fF: level 0 starts below level 1 at every corner
 XWB1P KB1P B5N KC1P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; two switches in series: each wider
 XWC1P KC1P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA1N S1N KA1N sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA1N S1N KA1N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA1N KA1N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB1N S1N KB1N sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB1N S1N KB1N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB1N KB1N B5N KC1N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC1N KC1N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA2P S2P KA2P sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA2P S2P KA2P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA2P KA2P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB2P S2P KB2P sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB2P S2P KB2P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB2P KB2P B5N KC2P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC2P KC2P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA2N S2N KA2N sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA2N S2N KA2N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA2N KA2N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB2N S2N KB2N sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB2N S2N KB2N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB2N KB2N B5N KC2N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC2N KC2N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA3P S3P KA3P sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA3P S3P KA3P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA3P KA3P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB3P S3P KB3P sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB3P S3P KB3P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB3P KB3P B5N KC3P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC3P KC3P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA3N S3N KA3N sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA3N S3N KA3N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA3N KA3N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB3N S3N KB3N sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB3N S3N KB3N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB3N KB3N B5N KC3N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC3N KC3N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA4P S4P KA4P sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA4P S4P KA4P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA4P KA4P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB4P S4P KB4P sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB4P S4P KB4P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB4P KB4P B5N KC4P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC4P KC4P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA4N S4N KA4N sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0
+XCA4N S4N KA4N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
 XWA4N KA4N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB4N S4N KB4N sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+XCB4N S4N KB4N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
 XWB4N KB4N B5N KC4N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWC4N KC4N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * est. wire: each ring node, stage to stage and to two phase buffers
@@ -190,12 +275,13 @@ XPMP OUTP INP VH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58
 XNMP OUTP INP VG VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; P half pull-down: strong enough that the footer sets the edge
 XPMN OUTN INN VH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; N half pull-up
 XNMN OUTN INN VG VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; N half pull-down
-* weak latch, 0.42 of the main inverter: keeps P and N complementary and
-* the ring out of a common-mode latched state, too weak to stall an edge
-XPLP OUTP OUTN VH VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  ; latch N -> P
-XNLP OUTP OUTN VG VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; latch N -> P
-XPLN OUTN OUTP VH VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  ; latch P -> N
-XNLN OUTN OUTP VG VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; latch P -> N
+* latch, 0.6 of the main inverter: keeps P and N complementary, and its gain
+* round the ring stays over one hot, so the ring leaves the common-mode
+* latched state (0.42 held it at 125 C); still too weak to stall an edge
+XPLP OUTP OUTN VH VDD sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch N -> P
+XNLP OUTP OUTN VG VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; latch N -> P
+XPLN OUTN OUTP VH VDD sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch P -> N
+XNLN OUTN OUTP VG VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; latch P -> N
 * est. wire: the stage's starved rails
 CwVH VH VSS 2f
 * est. wire

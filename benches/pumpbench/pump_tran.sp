@@ -36,7 +36,9 @@ xcpp up upb dn dnb iref_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 en cpp_out vdd_cp 0 cp
 VAMI cpi_out vi 0
 VAMP cpp_out vp 0
 xlf vi vp preset vpre vdd_lf 0 lf
-xring vi vp iref_b b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring 0 ring
+* IREF_B into the ring through VAMB, so that its ripple is read
+VAMB iref_b iref_br 0
+xring vi vp iref_br b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring 0 ring
 
 * PERR load: a logic input and its wire
 XLPN perrl perr 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,13 +70,13 @@ CF4N s4n 0 10n
 * bias nodes from the settling run
 $bias_ic
 
-.save i(vami) i(vamp) v(vi) v(vp) v(perr) v(up) v(dn) v(iref_i) v(iref_p) i(vs_bias) i(vs_pfd) i(vs_cp) i(vs_lf) $save_extra
+.save i(vami) i(vamp) i(vamb) v(vi) v(vp) v(perr) v(up) v(dn) v(iref_i) v(iref_p) i(vs_bias) i(vs_pfd) i(vs_cp) i(vs_lf) $save_extra
 .tran $tstep $tstop 0 $tmax
 
 .control
 set filetype=binary
 run
-write $rawfile i(vami) i(vamp) v(vi) v(vp) v(perr) v(up) v(dn) v(iref_i) v(iref_p) i(vs_bias) i(vs_pfd) i(vs_cp) i(vs_lf) $save_extra
+write $rawfile i(vami) i(vamp) i(vamb) v(vi) v(vp) v(perr) v(up) v(dn) v(iref_i) v(iref_p) i(vs_bias) i(vs_pfd) i(vs_cp) i(vs_lf) $save_extra
 echo "tran_done = 1"
 .endc
 .end

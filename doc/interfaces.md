@@ -63,7 +63,8 @@ mirror of it, switched by the B bits: B5 B4 choose one of four levels (two
 switched MIM capacitors and a current step), B[3:0] the current within the
 level. VI and VP steer a reference tail in a native pair against VC ≈ 0.49·VDD,
 so each band spans a like ratio; no current is set by a gate at VDD or a
-logic level. Frequency is monotonic in the code and in VI and VP. Phases
+logic level. Frequency rises with VI and VP, and with the code (at ff band
+16 still starts just below band 15 at VI = 0.45 V: row code_monotonic, pending). Phases
 P0 … P7 = S1P S2P S3P S4P S1N S2N S3N S4N.
 
 **phbuf** — INP INN OUT OUTD VDD VSS. Differential to CMOS; OUT drives one lane

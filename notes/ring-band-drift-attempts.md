@@ -3,11 +3,14 @@
 **Symptom.** With every band current mirrored from the bias block's IREF_B
 (fref·Csb·Vgs, a falling current that tracks the ring's MIM and thresholds
 between corners), the frequency at a fixed VI still moves by more than 5 %
-from −40 to 125 °C at ss and ff. The six attempts below were run on the 24
+from −40 to 125 °C at ss and ff. Attempts 1 to 6 were run on the 24
 points of ring_tb (bands 0, 15, 16, 31, 32, 47, 48, 63 at VI = 0.45, 0.85 and
 1.25 V, each from the common-mode latched state), with IREF_B taken from a
 bias run at each corner and temperature, schematic. Attempts 1 to 5 ran on a
-scratch copy of that deck.
+scratch copy of that deck. Attempt 7 is the vco bench's own reading: the
+drift of every band that the search keeps for some target, at both ends of
+VI, with f_low the lowest band's bottom and f_high the highest band's top
+over both temperature ends, and the least overlap of any adjacent pair.
 
 | attempt | change | tt drift (%) | ss drift (%) | ff drift (%) | f_low / f_high (MHz), tt, ss, ff | least level overlap (%), tt, ss, ff |
 |---|---|---|---|---|---|---|
@@ -17,6 +20,7 @@ scratch copy of that deck.
 | 4 | IREF_B −26 % (MD 16× wider), level legs from VTAIL in the faster levels | −5.2 … +3.0 | −0.9 … +6.2 | −12.1 … −1.5 | 334/1297, 299/1093, 381/1502 | 60, 19, 60 |
 | 5 | 5 base units from VTAIL, VINC a blend with one IBAND unit | −5.4 … +6.0 | −1.4 … +9.8 | −12.4 … +1.0 | 323/1298, 295/1094, 378/1502 | 60, 22, 61 |
 | 6 | 2 base units from VTAIL | −5.7 … +3.3 | −1.7 … +6.1 | −12.6 … −1.6 | 329/1297, 297/1094, 380/1499 | 60, 20, 61 |
+| 7 | CA and CB 10 % larger, latch 0.6 of the main inverter (vco bench) | −1.1 … +3.8 | +0.7 … +7.6 | −7.0 … −2.4 | 287/1238, 257/983, 317/1541 | 60, 23, 61 |
 
 f_low is band 0 at VI = 0.45 V (the higher of the two temperature ends) and
 f_high band 63 at 1.25 V (the lower); the overlap is that of the level boundaries (bands 15,
@@ -54,3 +58,18 @@ reaches 1095 MHz at ss 125 °C against the 1250 MHz margin, because level
 
 **Run.** `signoff sim benches/blocks.toml ring_tb --corner tt` (and ss, ff)
 for attempt 6; about 25 minutes a corner, 45 at ff.
+
+**Attempt 7.** CA and CB 10 % larger (notes: ring-level-caps) and the
+latch at 0.6 (notes: ring-latch-hot), on the vco bench at every corner and
+both temperature ends. The drift over the kept bands is −1.1 … +3.8 % at
+tt, +0.7 … +7.6 % at ss (worst band 32, VI = 0.45 V) and −7.0 … −2.4 % at
+ff (worst band 31, VI = 1.25 V). The search's 14/256 margin then holds at
+five of the six points: band_hold misses 0 targets there, and 2 (400 and
+600 MHz) chosen at ss 125 °C and run at −40 °C. The corner spread of the
+drift (about 14 % between ss and ff) is what is left; a trim of the
+reference's coefficient per die is the next step, not yet made. f_high at
+ss 125 °C is 983 MHz, short of the 1.25 GHz margin: the stronger latch
+loads the stage.
+
+**Run (attempt 7).** `signoff sim signoff/kokloop.toml vco --corner
+tt,ss,ff --at temp=-40,125 -j 6`, schematic.

@@ -13,7 +13,7 @@ rail, and only the cross-coupled latch (0.42 of the main inverter) amplifies
 their difference. Hot, against the starved main inverters, its gain round
 the ring is under one, so the 50 mV does not grow.
 
-**Fix (not yet applied).** A latch of 0.6 of the main inverter (PMOS 4.8,
+**Fix.** A latch of 0.6 of the main inverter (PMOS 4.8,
 NMOS 2.4) left the state at tt 125 °C in 1.16 ns in band 63 and in 5.3 ns in
 band 0 at VI = 0.45 V, and at ss 125 °C in 1.15 ns in band 63 (same
 currents from IREF_B). The price is the top of the range: band 63 at
@@ -25,3 +25,12 @@ with it.
 **Run.** `signoff sim benches/blocks.toml ring_latch_tb --corner tt --at
 temp=-40,125`, and with `--at band=0 --at vi=0.45`; the 0.6 latch on a copy of
 spice/ring.sp.
+
+Applied with CA and CB 10 % larger: ring_latch_tb in band 63 at
+VI = 0.85 V leaves the state in 0.91 ns at tt, 1.15 ns at ss 125 °C and
+0.85 ns at ff −40 °C (schematic). f_high at ss 125 °C fell to 983 MHz on
+the vco bench (notes: ring-band-drift-attempts, attempt 7); the stage's
+strength is not yet raised with it.
+
+**Run (fix).** `signoff sim benches/blocks.toml ring_latch_tb --corner
+tt,ss,ff -j 2`.

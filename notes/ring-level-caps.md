@@ -26,8 +26,17 @@ run at different compression.
   not monotonic there, and band 0 starts at 387 MHz at −40 °C, over the
   380 MHz margin.
 CA and CB both about 10 % larger would move level 1 down about 3 % and
-level 0 down about 4 %, which answers all three; it is not yet made.
+level 0 down about 4 %.
 
-**Run.** `signoff sim signoff/kokloop.toml vco --corner tt` (and ss, ff;
+**Second fix.** CA 21 fF (MIM 3.15 × 3.15) and CB 44 fF (4.61 × 4.61),
+with the latch at 0.6. On the vco bench the least overlap is 23.2 % at ss
+125 °C (bands 31 and 32) and 47 … 62 % at the other five points, and
+f_low at ff −40 °C is 338 MHz. At ff band 16 still starts 0.8 … 0.9 %
+below band 15 at VI = 0.45 V (476.9 against 472.4 MHz at −40 °C, 457.1
+against 453.6 MHz at 125 °C): code_monotonic stays missed there, pending.
+
+**Run.** `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at
+temp=-40,125 -j 6` for the second fix; before it `signoff sim
+signoff/kokloop.toml vco --corner tt` (and ss, ff;
 tuning.csv of each run), and `signoff sim benches/blocks.toml ring_tb
 --corner ss`.
