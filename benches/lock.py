@@ -17,6 +17,8 @@ LIMIT = 100e-12        # settled: every error within this
 HOLD = 64              # for this many reference cycles in a row
 E_START = 1e-9         # starting error, REF ahead of DIV
 E_CHECK = 200e-12      # error imposed on the ten-cycle transistor run
+T_WARM = 300e-9        # the ring's warm run, and the window its frequency is read over
+W_WARM = 100e-9
 CHECK_CYCLES = 10
 T_RSTB = 2e-9          # the divider's reset is released here
 T_PRE = 30e-9          # the run that finds the divider's first edge
@@ -57,7 +59,7 @@ def detector_idle(loop):
 def whole_deck(loop, code, trim, vi, vp, ref_td, tstop, ics, saves, data):
     """Every block on transistors, with the lane loads. The ring starts from
     a kick on its first stage (a stand-in ring needs none)."""
-    kick = "" if "ring" in loop.swap else ".ic v(xk.s1p)=0 v(xk.s1n)=%g" % loop.vdd
+    kick = "" if ("ring" in loop.swap or "v(xk.s1p)=" in ics) else ".ic v(xk.s1p)=0 v(xk.s1n)=%g" % loop.vdd
     return """* kokloop lock bench: whole loop, band %d, trim %d, corner %s
 %s
 .option method=trap %s
@@ -210,15 +212,54 @@ def whole_run(loop, code, trim, vlock):
     print("phase_error_ps = %.2f" % (figure * 1e12))
 
 
+def ring_warm(loop, code, vlock):
+    """The ring with its loads at VI = VP = VI0 for T_WARM from its kick:
+    its frequency over the last W_WARM, and the state it ends in, as .ic
+    lines named as in the loop. The ring's own slow nodes (the switched
+    capacitors' plates) settle over the first 150 ns or so; the loop meets
+    the ring long after that."""
+    deck = loop.ring_deck(code, vlock, vlock, T_WARM)
+    control = """.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata warm.dat v(p0)
+wrnodev warm.ic
+.endc
+"""
+    deck, n = re.subn(r"(?s)^\.control\n.*?^\.endc\n", control, deck, flags=re.M)
+    if n != 1:
+        raise BenchError("the ring deck holds no single control block")
+    say("lock: the ring alone for %.0f ns at band %d, VI %.4f V" % (T_WARM * 1e9, code, vlock))
+    loop.ngspice("lock_ring_warm", deck)
+    w = read_wrdata(os.path.join(loop.dir, "warm.dat"))
+    tr = crossings(w["time"], w["v(p0)"], loop.vdd / 2)
+    tr = tr[tr >= T_WARM - W_WARM]
+    if len(tr) < 20:
+        raise BenchError("the ring gave %d periods over the last %g ns of its warm run" % (len(tr) - 1, W_WARM * 1e9))
+    f = (len(tr) - 1) / (tr[-1] - tr[0])
+    nodes = {"s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"}
+    ics = ic_lines(os.path.join(loop.dir, "warm.ic"), lambda n: n.startswith("xring.") or n in nodes)
+    ics = re.sub(r"v\(", "v(xk.", ics)
+    return f, ics
+
+
 def oscillator_fit(loop, code, vlock, k):
-    """f(VI, VP) of the band about VI0, and the ring's port loads."""
-    f0 = loop.ring_freq(code, vlock)
+    """f(VI, VP) of the band about VI0, and the ring's port loads. The gains
+    and the curvature come from the ring's runs of 30 ns, f0 from its warm
+    run, whose end state also starts the transistor runs."""
+    f_early = loop.ring_freq(code, vlock)
+    f0, ring_ics = ring_warm(loop, code, vlock)
     kp = (loop.ring_freq(code, vlock, vlock + DV) - loop.ring_freq(code, vlock, vlock - DV)) / (2 * DV)
     mean = (loop.ring_freq(code, vlock + DV) + loop.ring_freq(code, vlock - DV)) / 2
     cvi, cvp = loop.port_caps(code, vlock)
     if not 0 < kp < k:
         raise BenchError("VP-only gain %.1f MHz/V lies outside 0...K (%.1f MHz/V)" % (kp / 1e6, k / 1e6))
-    fit = {"f0": f0, "v0": vlock, "ki": k - kp, "kp": kp, "kc": (mean - f0) / DV ** 2, "cvi": cvi, "cvp": cvp}
+    say("lock: ring at VI0 %.3f MHz after its kick, %.3f MHz at %.0f ns (%+.3f %%)"
+        % (f_early / 1e6, f0 / 1e6, T_WARM * 1e9, 100 * (f0 / f_early - 1)))
+    print("ring_warm_pct = %.4f" % (100 * (f0 / f_early - 1)))
+    fit = {"f0": f0, "v0": vlock, "ki": k - kp, "kp": kp, "kc": (mean - f_early) / DV ** 2, "cvi": cvi, "cvp": cvp,
+           "ring_ics": ring_ics}
     say("lock: oscillator fit f0 %.3f MHz, Ki %.1f, Kp %.1f MHz/V, ports %.0f / %.0f fF"
         % (f0 / 1e6, fit["ki"] / 1e6, kp / 1e6, cvi * 1e15, cvp * 1e15))
     return fit
@@ -285,6 +326,8 @@ def check_run(loop, code, trim, fit, held):
     vi = float(re.search(r"v\(xk\.vi\)=(\S+)", held).group(1))
     vp = float(re.search(r"v\(xk\.vp\)=(\S+)", held).group(1))
     ics = "\n".join(l for l in held.splitlines() if not re.match(r"\.ic v\(xk\.v[ip]\)=", l))
+    if fit.get("ring_ics"):
+        ics += "\n* the ring's state at the end of its warm run\n" + fit["ring_ics"]
     ref_td = ref_delay(first_edge(loop, code, trim, vi, vp, ics), E_CHECK)
     tstop = ref_td + (CHECK_CYCLES + 0.5) * TREF
     saves = ["v(ref)", "v(div)", "v(xk.vi)", "v(xk.vp)", "v(p0)"] + ["i(vs_%s)" % s for s in SUPPLIES]

@@ -46,7 +46,7 @@
 *   node, level 1 CA, levels 2 and 3 neither; level 3 adds 25 VINC units.
 *   B[3:0] add 1, 2, 4, 8 VINC units within a level (a 1.6:1 current range).
 *   CA and CB are kit MIM units to VSS through kit NMOS switches; off, each
-*   plate is held at VDD/2 by a 500 kOhm poly resistor, so that it never
+*   plate is held at VDD/2 by a 150 kOhm poly resistor, so that it never
 *   swings below VSS (notes: ring-mim-plate-float).
 *
 * Budgets (design review R3, R4, F1): power <= 4.5 mW at tt, 800 MHz; drift
@@ -185,32 +185,34 @@ CwB4 B4N VSS 5f
 * Off, a capacitor's plate would float: it swings about 1.6 V with its ring
 * node, reaches below VSS, and its switch's junction charges it over
 * microseconds, moving the ring's frequency by 0.3 % after a band change.
-* A 500 kOhm poly resistor holds each plate's average at VPL = VDD/2, where
+* A 150 kOhm poly resistor holds each plate's average at VPL = VDD/2, where
 * the swing reverse-biases every junction. It is linear, so it rectifies
-* nothing, and it is an open against the 21 fF at the ring's frequency
-* (9.5 kOhm at 800 MHz); with the plate's 24 fF it settles in 12 ns. On, it
-* draws 1.8 uA through the switch.
+* nothing, and it is nearly an open against the 21 fF at the ring's
+* frequency (9.5 kOhm at 800 MHz). With 500 kOhm the plates' start-up
+* offsets, P against N, took some 300 ns to die and held the ring 0.3 %
+* slow meanwhile; 150 kOhm settles it within 0.05 % in about 150 ns
+* (notes: ring-mim-plate-float). On, it draws 6 uA through the switch.
 XRL1 VDD VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm
 XRL2 VPL VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm: VPL = VDD/2
 XCPL VPL VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  ; 0.25 pF: holds VPL
 * est. wire: VPL runs to the 16 plates
 CwPL VPL VSS 5f
-XRA1P KA1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB1P KB1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA1N KA1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB1N KB1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA2P KA2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB2P KB2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA2N KA2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB2N KB2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA3P KA3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB3P KB3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA3N KA3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB3N KB3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA4P KA4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB4P KB4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
-XRA4N KA4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CA's plate
-XRB4N KB4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=68  ; 500 kOhm: CB's plate
+XRA1P KA1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB1P KB1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA1N KA1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB1N KB1N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA2P KA2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB2P KB2P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA2N KA2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB2N KB2N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA3P KA3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB3P KB3P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA3N KA3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB3N KB3N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA4P KA4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB4P KB4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
+XRA4N KA4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
+XRB4N KB4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
 XCA1P S1P KA1P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15  ; CA 21 fF: level 1 starts below level 2 at every corner
 XWA1P KA1P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch: R_on x C << a stage delay
 XCB1P S1P KB1P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61  ; CB 44 fF: level 0 starts below level 1 at every corner
