@@ -52,7 +52,7 @@ IREF_DRIFT = 0.2e-3
 
 # Under mismatch the ring only loads VI and VP, at the band that holds
 # 800 MHz at tt.
-MISMATCH_BAND = 34
+MISMATCH_BAND = 38
 
 
 def edge_time(k):

@@ -53,7 +53,26 @@
 * at fixed VI <= 5 % from -40 to 125 C in every band at every corner; the
 * range 400 ... 800 MHz with margin (f_low <= 380 MHz at ff -40 C, f_high
 * >= 1.25 GHz at ss 125 C on the schematic); adjacent bands overlap >= 10 %.
-* Measured: FIGURES
+* Measured, schematic with estimated wire loads, vco bench (eight phase
+* buffers, lane loads, divider taps, IBAND from the bias block's IREF_B at
+* the same corner and temperature), VP = VI:
+*   f_low / f_high / least overlap, MHz, MHz, %:
+*     tt -40 C 291 / 1237 / 61    tt 125 C 287 / 1156 / 60
+*     ss -40 C 257 / 1005 / 48    ss 125 C 265 /  980 / 22
+*     ff -40 C 338 / 1541 / 61    ff 125 C 317 / 1330 / 61
+*   At 800 MHz: K 342 ... 438 MHz/V at tt (bands 38, 39), 207 ... 277 at
+*   ss, 458 ... 547 at ff; Kp/K 0.39 ... 0.43; ring 1.95 ... 2.49 mW; supply
+*   push -34 ... +514 MHz/V.
+*   Drift at fixed VI over the bands the search keeps: -1.0 ... +3.8 % at
+*   tt, +0.7 ... +7.9 % at ss, -7.0 ... -2.4 % at ff.
+*   Not met: the drift at ss and ff; f_high at ss 125 C (980 MHz against the
+*   1.25 GHz margin); band 16 starts 1.1 ... 1.5 % below band 15 at
+*   VI = 0.45 V at ff (the code is not monotonic there).
+*   Leaves the common-mode latched state (50 mV imbalance, band 63,
+*   VI = 0.85 V) within 0.83 ... 1.14 ns at tt, ss 125 C and ff -40 C
+*   (ring_latch_tb).
+*   From a kick, the ring reaches its settled frequency within about 150 ns
+*   (0.18 % above its frequency 10 to 18 periods in, band 38 at tt).
 
 * Junctions: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um.
 * Wire loads are estimates until the cell is drawn (marked "est. wire").

@@ -29,25 +29,29 @@ pending list (`signoff/pending`) under their own key.
 
 | case | test or run | status | run that shows it |
 |---|---|---|---|
-| C1 — a band chosen at one temperature need not hold lock at the other end | the vco bench's band hold check: for every target 50·N MHz, every band that the search can keep at one temperature end is run at the other, and the best must reach the target within VI = 0.45 … 1.25 V (row band_hold) | missed at every point: 5 of 9 targets (ss −40 °C) to 9 of 9 (ff at both ends); at a fixed band and VI the ring falls by 3 … 33 % from −40 to 125 °C against the search's 5.5 % margin; pending `kokloop:spec:band_hold` (notes: ring-band-hold-temperature) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 2` |
+| C1 — a band chosen at one temperature need not hold lock at the other end | the ring's bands mirrored from the bias block's band reference IREF_B, whose fall with temperature cancels the ring's own drift (`spice/ring.sp`, `spice/bias.sp`); the vco bench's band hold check: for every target 50·N MHz, every band that the search can keep at one temperature end is run at the other, and the best must reach the target within VI = 0.45 … 1.25 V (row band_hold) | met at five of six points (least margin +0.087 V, ss −40 °C); missed for bands chosen at ss 125 °C: 2 of 9 targets (400, 600 MHz), pending `kokloop:spec:band_hold`; drift at fixed VI over the kept bands −1.0 … +3.8 % at tt, +0.7 … +7.9 % at ss, −7.0 … −2.4 % at ff (pending `ring-drift`; notes: ring-band-drift-attempts) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6` |
 | C2 — writing N after start-up keeps the old band and trim | an accepted write of N clears lock and the count of losses, holds the divider's RSTB low, takes N there and restarts at band search (`rtl/regs.sv`, `rtl/seq.sv`); logic-bench case | met in the model: after a loss (count at one) and a relock at N = 16, a write of N = 10 cleared lock and the count, N changed only with RSTB low, and the loop relocked at band 24 with K·Ii/N at 1.024 of its target | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), case n_change |
 | C3 — PERR window below the allowed static phase error | PERR window measured in the PFD's design bench at every corner; held above 150 ps plus jitter | window 340 ps at ff (−40 °C, 1.89 V), 670 ps at ss; static phase error 14…29 ps at tt, ss, ff with PERR low there; the window under mismatch at ff is not run yet (pending `perr-window-mismatch-ff`) | `signoff sim benches/blocks.toml pfd_tb --corner ff,ss`; CI run, bench pump |
 | C4 — the half-cycle delay in G(s) overstates bandwidth | loop.py with H = G/(1+G*), G* the sampled sum, and the loop-gain target raised for margin at the low end | not built yet (loop.py); the rule stands in pending `model` | — |
 
 ## Review of the first loop
 
-Findings F7, F10, F12, F13 and G1 are answered below, and the logic's half of
-F4, F8, G2 and G5. The other findings of that review (F1 to F3, F5, F6, F9,
-F11, F14, F15, G3, G4) belong to parts not built yet and stand in the pending
+Findings F1, F2, F7, F9, F10, F12, F13, G1 and G3 are answered below, and the
+logic's half of F4, F8, G2 and G5. The other findings of that review (F3, F5,
+F6, F11, F14, F15, G4) belong to parts not built yet and stand in the pending
 list.
 
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
+| F1 — the band current set by gates at VDD and at the logic's high level | every band leg a unit NMOS mirrored from IBAND (the bias block's IREF_B = fref·Csb·Vgs, falling about 26 % from −40 to 125 °C) or from two references derived from it, the B bits only switches (`spice/ring.sp`, `spice/bias.sp`); the vco bench prints the supply push at 800 MHz and each kept band's drift | push −34 … +514 MHz/V over the six points (1.16 GHz/V before, cold, tt); drift at fixed VI −1.0 … +3.8 % at tt, +0.7 … +7.9 % at ss, −7.0 … −2.4 % at ff against 5 %, pending `ring-drift` after seven attempts (notes: ring-band-drift-attempts) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6` |
+| F2 — the band code not monotonic; the overlap figure hides it | overlap as min(fhigh) − max(flow) of each adjacent pair; row code_monotonic counts falling steps | the code rises at tt and ss; at ff band 16 starts 1.1 … 1.5 % below band 15 at VI = 0.45 V, pending `kokloop:spec:code_monotonic`; least overlap 22.2 % (ss 125 °C) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6` |
+| F9 — the common-mode latched state | the ring's latch at 0.6 of the main inverter (0.42 held the state at 125 °C); design bench ring_latch_tb, one run at each corner from the latched state with S1N 50 mV low, band 63, VI = 0.85 V | the ring leaves the state in 0.90 ns at tt, 1.14 ns at ss 125 °C, 0.83 ns at ff −40 °C | `signoff sim benches/blocks.toml ring_latch_tb --corner tt,ss,ff` |
+| G3 — the band reference outside the benches that judge it | the pump bench's spur run and the lock bench drive the ring from the running bias block; the spur sums the ring's gain to IREF_B times the reference's ripple at fref with both control ports'; the vco and phases benches and the pump's ring-gain runs feed IBAND from a source set to IREF_B as a run of the bias block gives it at the same corner and temperature | spur met at every corner with the reference's ripple counted (pump bench); the benches fed from a source stand in pending `ring-reference-source` | CI run, benches pump and lock |
 | F7, G1 — CI would not fit a 2-core machine | the lock at tt in the two-run form, the pump's seeds without ring search, Kvco or spur and one run a VI point, the phases bench's short search runs; `make check` runs four benches at once and prints each run's start, wall time and the core-minute total | the four transistor benches' runs add up to about 84 core-minutes against their 110 (README, "Bench cost"); no run over 15 minutes | `signoff sim signoff/kokloop.toml BENCH` at each corner and `--samples 10`; CI run log (`make check`) |
 | F10 — the lock figure is the tail of the start-up | the lock bench runs until the error has held within 100 ps for 64 cycles and judges those 64, prints VI's slope over them and the start error measured with the pumps on; a run that never holds prints its best figure and fails | whole loop 80.1 ps from cycle 12 (start 1000.2 ps, VI −1.03 mV/µs); two-run form 97.4 ps from cycle 43 (start 1000.4 ps) | `make lock`; `signoff sim signoff/kokloop.toml lock --corner tt` |
 | F12 — block design runs cannot be repeated | `benches/blocks.toml` and `make blocks`; every command cited in `notes/` and `doc/` runs on a clean clone | cp_tb, lf_tb, bias_tb and pfd_tb ran through it at tt | `signoff sim benches/blocks.toml cp_tb --corner tt` and the others |
 | F13 — measurement code untested, defaults that pass | `tests/` (pytest, `make test`, run by `make check`): edge crossings, REF/DIV pairing, the settled window, slopes, integrals, the spur, both file readers and the bench-time report, the oscillator bench's band table (overlap, falling steps, kept bands), VI for a target and its secant, and its output reader, each with a known answer, both orders where a worst or first is picked, and bad input that must fail; the PFD bench fails when PERR never fires | 162 tests pass | `make test` |
 | F4 — the PFD has no reset | the logic holds its RSTB output low until the loop closes and releases it on REF's falling edge (`rtl/seq.sv`); the PFD model honours it | logic built: every case closes the loop through RSTB; the transistor PFD has no RSTB pin yet (pending `pfd-reset`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
 | F8 — the divider loads N without synchronisation | N reaches the divider only while RSTB is low, and the sequencer holds RSTB low through a change of N | logic built: no case changed N with the divider running; the transistor divider's side is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), check "N never changed while the divider ran" in every case |
-| G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; the vco bench checks every target at each corner and temperature end (row band_hold) and finds it missed at all six points, pending | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters); `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 2` |
+| G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`); the vco bench checks every target at each corner and temperature end (row band_hold) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; band hold met at five of six points, missed at ss 125 °C (2 of 9 targets), pending | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters); `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6` |
 | G5 — the first DIV edge after release | PRESET and RSTB released on REF's falling edge (`rtl/seq.sv`); lock compares the count with M·N/2 | logic built, and the divider model's first edge comes ⌊N/2⌋ ring cycles after release; the transistor divider's first period is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |

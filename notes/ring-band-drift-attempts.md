@@ -20,7 +20,7 @@ over both temperature ends, and the least overlap of any adjacent pair.
 | 4 | IREF_B −26 % (MD 16× wider), level legs from VTAIL in the faster levels | −5.2 … +3.0 | −0.9 … +6.2 | −12.1 … −1.5 | 334/1297, 299/1093, 381/1502 | 60, 19, 60 |
 | 5 | 5 base units from VTAIL, VINC a blend with one IBAND unit | −5.4 … +6.0 | −1.4 … +9.8 | −12.4 … +1.0 | 323/1298, 295/1094, 378/1502 | 60, 22, 61 |
 | 6 | 2 base units from VTAIL | −5.7 … +3.3 | −1.7 … +6.1 | −12.6 … −1.6 | 329/1297, 297/1094, 380/1499 | 60, 20, 61 |
-| 7 | CA and CB 10 % larger, latch 0.6 of the main inverter (vco bench) | −1.1 … +3.8 | +0.7 … +7.6 | −7.0 … −2.4 | 287/1238, 257/983, 317/1541 | 60, 23, 61 |
+| 7 | CA and CB 10 % larger, latch 0.6 of the main inverter, plates held at VDD/2 by 150 kΩ (vco bench) | −1.0 … +3.8 | +0.7 … +7.9 | −7.0 … −2.4 | 287/1237, 257/980, 317/1541 | 60, 22, 61 |
 
 f_low is band 0 at VI = 0.45 V (the higher of the two temperature ends) and
 f_high band 63 at 1.25 V (the lower); the overlap is that of the level boundaries (bands 15,
@@ -61,14 +61,15 @@ for attempt 6; about 25 minutes a corner, 45 at ff.
 
 **Attempt 7.** CA and CB 10 % larger (notes: ring-level-caps) and the
 latch at 0.6 (notes: ring-latch-hot), on the vco bench at every corner and
-both temperature ends. The drift over the kept bands is −1.1 … +3.8 % at
-tt, +0.7 … +7.6 % at ss (worst band 32, VI = 0.45 V) and −7.0 … −2.4 % at
+both temperature ends, then with the plates of the switched capacitors held
+at VDD/2 (notes: ring-mim-plate-float). The drift over the kept bands is
+−1.0 … +3.8 % at tt, +0.7 … +7.9 % at ss (worst band 32, VI = 0.45 V) and −7.0 … −2.4 % at
 ff (worst band 31, VI = 1.25 V). The search's 14/256 margin then holds at
 five of the six points: band_hold misses 0 targets there, and 2 (400 and
 600 MHz) chosen at ss 125 °C and run at −40 °C. The corner spread of the
-drift (about 14 % between ss and ff) is what is left; a trim of the
+drift (about 15 % between ss and ff) is what is left; a trim of the
 reference's coefficient per die is the next step, not yet made. f_high at
-ss 125 °C is 983 MHz, short of the 1.25 GHz margin: the stronger latch
+ss 125 °C is 980 MHz, short of the 1.25 GHz margin: the stronger latch
 loads the stage.
 
 **Run (attempt 7).** `signoff sim signoff/kokloop.toml vco --corner

@@ -26,9 +26,10 @@ with it.
 temp=-40,125`, and with `--at band=0 --at vi=0.45`; the 0.6 latch on a copy of
 spice/ring.sp.
 
-Applied with CA and CB 10 % larger: ring_latch_tb in band 63 at
-VI = 0.85 V leaves the state in 0.91 ns at tt, 1.15 ns at ss 125 °C and
-0.85 ns at ff −40 °C (schematic). f_high at ss 125 °C fell to 983 MHz on
+Applied with CA and CB 10 % larger and the plates held at VDD/2:
+ring_latch_tb in band 63 at VI = 0.85 V leaves the state in 0.90 ns at tt,
+1.14 ns at ss 125 °C and 0.83 ns at ff −40 °C (schematic). f_high at ss
+125 °C fell to 980 MHz on
 the vco bench (notes: ring-band-drift-attempts, attempt 7); the stage's
 strength is not yet raised with it.
 

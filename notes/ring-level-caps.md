@@ -29,11 +29,11 @@ CA and CB both about 10 % larger would move level 1 down about 3 % and
 level 0 down about 4 %.
 
 **Second fix.** CA 21 fF (MIM 3.15 × 3.15) and CB 44 fF (4.61 × 4.61),
-with the latch at 0.6. On the vco bench the least overlap is 23.2 % at ss
-125 °C (bands 31 and 32) and 47 … 62 % at the other five points, and
-f_low at ff −40 °C is 338 MHz. At ff band 16 still starts 0.8 … 0.9 %
-below band 15 at VI = 0.45 V (476.9 against 472.4 MHz at −40 °C, 457.1
-against 453.6 MHz at 125 °C): code_monotonic stays missed there, pending.
+with the latch at 0.6 and the plates held at VDD/2. On the vco bench the
+least overlap is 22.2 % at ss 125 °C (bands 31 and 32) and 48 … 61 % at
+the other five points, and f_low at ff −40 °C is 338 MHz. At ff band 16
+still starts 1.1 … 1.5 % below band 15 at VI = 0.45 V (476.9 against
+469.6 MHz at −40 °C, 457.1 against 452.2 MHz at 125 °C): code_monotonic stays missed there, pending.
 
 **Run.** `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at
 temp=-40,125 -j 6` for the second fix; before it `signoff sim
