@@ -182,7 +182,7 @@ transistor loop of `make lock`, over its last 64 cycles; design review R8):
 
 Plots: `doc/plots/tuning.png` (every band at tt, 25 °C: `signoff sim
 signoff/kokloop.toml vco --corner tt --at temp=25`, schematic) and
-`doc/plots/lock.png` (the whole transistor loop at tt, `make lock`, schematic). The bring-up of the
+`doc/plots/lock.png` (the whole transistor loop at tt, `make lock`, schematic, on the ring before its band reference; not run again since). The bring-up of the
 first loop, from the behavioural loop through one swap per block, is in
 `doc/bringup.md`; the review findings and their runs in `doc/review.md`.
 
