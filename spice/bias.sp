@@ -252,8 +252,8 @@ XMR   NQ   NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.75 L=0.5 ad=0.5075 as=0.50
 XMA   NQ NQ VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirrors MR's current (~4 uA idle) ...
 XMBB  NE NQ VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ... into NE
 XMI0  NE NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I0 ~4.8 uA out of NE
-XMD   NE NE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries I0 - IMR (~0.6 uA idle)
-XMP   VPRE NE VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 100x MD: up to ~480 uA into C1
+XMDE  NE NE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ carries I0 - IMR (~0.6 uA idle)
+XMP   VPRE NE VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 100x MDE: up to ~480 uA into C1
 XNQP  NQ PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: park NQ
 XNEP  NE PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: MP off
 XVPP  VPRE PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PD: VPRE held at VSS

@@ -46,8 +46,9 @@
 *   node, level 1 CA, levels 2 and 3 neither; level 3 adds 25 VINC units.
 *   B[3:0] add 1, 2, 4, 8 VINC units within a level (a 1.6:1 current range).
 *   CA and CB are kit MIM units to VSS through kit NMOS switches; off, each
-*   plate is held at VDD/2 by a 150 kOhm poly resistor, so that it never
-*   swings below VSS (notes: ring-mim-plate-float).
+*   plate is held at VPL, a native follower near 0.8 V, by a 150 kOhm poly
+*   resistor, so that it never swings below VSS (notes: ring-mim-plate-float,
+*   ring-vpl-hold).
 *
 * Budgets (design review R3, R4, F1): power <= 4.5 mW at tt, 800 MHz; drift
 * at fixed VI <= 5 % from -40 to 125 C in every band at every corner; the
@@ -204,16 +205,21 @@ CwB4 B4N VSS 5f
 * Off, a capacitor's plate would float: it swings about 1.6 V with its ring
 * node, reaches below VSS, and its switch's junction charges it over
 * microseconds, moving the ring's frequency by 0.3 % after a band change.
-* A 150 kOhm poly resistor holds each plate's average at VPL = VDD/2, where
-* the swing reverse-biases every junction. It is linear, so it rectifies
-* nothing, and it is nearly an open against the 21 fF at the ring's
-* frequency (9.5 kOhm at 800 MHz). With 500 kOhm the plates' start-up
-* offsets, P against N, took some 300 ns to die and held the ring 0.3 %
-* slow meanwhile; 150 kOhm settles it within 0.05 % in about 150 ns
-* (notes: ring-mim-plate-float). On, it draws 6 uA through the switch.
-XRL1 VDD VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm
-XRL2 VPL VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm: VPL = VDD/2
-XCPL VPL VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  ; 0.25 pF: holds VPL
+* A 150 kOhm poly resistor holds each plate's average at VPL, where the swing
+* reverse-biases every junction. It is linear, so it rectifies nothing, and it
+* is nearly an open against the 21 fF at the ring's frequency (9.5 kOhm at
+* 800 MHz). With 500 kOhm the plates' start-up offsets, P against N, took some
+* 300 ns to die and held the ring 0.3 % slow meanwhile (notes:
+* ring-mim-plate-float). On, it draws 6 uA through the switch.
+* Drive VPL from a follower: the plates that a level grounds draw up to
+* 96 uA, and a divider alone fell to 0.14 V in level 1, taking the floating
+* CB plates below VSS again (notes: ring-vpl-hold).
+XRL1 VDD VPG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15.6  ; 115 kOhm
+XRL2 VPG VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm: VPG = 0.64 VDD
+XCPG VPG VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  ; 0.25 pF: filters VPG
+XNPL VDD VPG VPL VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; native follower: VPL near 0.8 V with up to 96 uA out
+XNPB VPL IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; one IBAND unit: keeps the follower on in levels 2 and 3
+XCPL VPL VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  ; 0.25 pF
 * est. wire: VPL runs to the 16 plates
 CwPL VPL VSS 5f
 XRA1P KA1P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate

@@ -45,27 +45,28 @@ an extracted layout.
 Figures come from the runs of the benches as they now stand, each named in the
 table (`signoff sim signoff/kokloop.toml BENCH --corner C`, 2026-12-22 and 23,
 schematic). The oscillator bench's figures come from its six runs of 2026-12-23
-on the ring whose bands are mirrored from the bias block's band reference
-(schematic), named "vco, six points" below:
-`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6`.
+on the ring whose bands are mirrored from the bias block's band reference and
+whose off plates are held by the VPL follower (schematic), named "vco, six
+points" below:
+`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 4`.
 CI now runs the lock at tt in the specification's two-run form (see "Lock"
 below); the whole transistor loop runs with `make lock`.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | range_low (vco) | ≤ 400 MHz | 338.0 MHz at the worst point (ff, −40 °C), within the 380 MHz margin; 256.8 … 338.0 MHz over tt, ss, ff at −40 and 125 °C | vco, six points |
-| range_high (vco) | ≥ 800 MHz | 980 MHz at the worst point (ss, 125 °C), short of the 1.25 GHz margin for the drawn ring (pending `range-high-margin`); up to 1541 MHz | vco, six points |
-| band_overlap (vco) | ≥ 10 % | 22.2 % at the worst point (ss, 125 °C, bands 31 and 32); 47.8 … 61.3 % at the other five | vco, six points |
-| band_hold (vco) | 0 targets missed | met at five points (least margin +0.087 V, ss −40 °C); **missed at ss 125 °C**: 2 of 9 targets (400, 600 MHz), pending; the drift at fixed VI over the kept bands is −1.0 … +3.8 % at tt, +0.7 … +7.9 % at ss, −7.0 … −2.4 % at ff (notes: ring-band-drift-attempts) | vco, six points |
-| code_monotonic (vco) | 0 falling steps | **missed at ff**: 1 step (15 → 16 at VI = 0.45 V, −1.5 % at −40 °C, −1.1 % at 125 °C); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points |
+| range_high (vco) | ≥ 800 MHz | 980 MHz at the worst point (ss, 125 °C), short of the 1.25 GHz margin for the drawn ring (pending `range-high-margin`, first attempt in notes: ring-speed-for-drawing); up to 1541 MHz | vco, six points |
+| band_overlap (vco) | ≥ 10 % | 35.6 % at the worst point (ss, 125 °C, bands 31 and 32); 54.8 … 61.4 % at the other five | vco, six points |
+| band_hold (vco) | 0 targets missed | met at five points (least margin +0.032 V, ss −40 °C); **missed at ss 125 °C**: 2 of 9 targets (400, 600 MHz), pending; the drift at fixed VI over the kept bands is −0.9 … +4.1 % at tt, +0.9 … +8.1 % at ss, −6.9 … −2.3 % at ff (notes: ring-band-drift-attempts) | vco, six points |
+| code_monotonic (vco) | 0 falling steps | **missed at ff**: 1 step (31 → 32 at VI = 0.45 V, −0.13 % at −40 °C, −0.10 % at 125 °C); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points |
 | phase_spacing (phases) | ≤ 8 ps | 0.37 ps at tt on the re-biased ring (0.35 ps at ss and 0.004 ps at ff on the ring before it) | phases, tt |
 | phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **not measured at seed 7** (its band search ended in band 16, where 800 MHz is out of reach); nine seeds 3.34 … 7.53 ps, pending | phases, tt, 10 seeds |
 | static_phase_error (pump) | ≤ 150 ps | 46.5 ps at the worst corner (ff, TRIM 28); 12.6 ps at tt, 30.9 ps at ss | pump, each corner |
 | static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 350.0 ps** (seed 2; ten seeds 48.8 … 350.0 ps, 5 over), pending | pump, tt, 10 seeds |
 | spur (pump) | ≤ −32 dBc | −59.3 dBc at the worst corner (ss); −61.2 dBc at tt, −70.8 dBc at ff; the band reference's ripple at the ring's IBAND pin (0.005 … 0.016 % peak to peak) is counted through the ring's gain to it | pump, each corner |
-| lock_typical (lock) | ≤ 100 ps | 97.6 ps over the 64 cycles held from cycle 59 (settling run, from a 992.1 ps start); the ten-cycle transistor run, started from the ring's state after 300 ns alone, went 199 … −218 ps with every divider period at 16 ring periods | lock, tt (two-run form) |
+| lock_typical (lock) | ≤ 100 ps | 98.5 ps over the 64 cycles held from cycle 62 (settling run, from a 990.1 ps start); the ten-cycle transistor run, started from the ring's state after 300 ns alone, went 199 … −320 ps with every divider period at 16 ring periods. The figure is the first 64-cycle window within 100 ps, which cannot exceed the limit (design review H7, not yet mended) | lock, tt (two-run form), on the ring with the VPL follower |
 | lock, whole transistor loop | ≤ 100 ps | 80.1 ps over the 64 cycles held from cycle 12, from a 1000.2 ps start, on the ring before its band reference; not run again on today's ring | `make lock` (`signoff sim benches/lock_whole.toml lock --corner tt`) |
-| power (lock) | ≤ 13.5 mW | 8.87 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 2.18, buffers 4.71, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.29, filter 0.20, bias 0.38 mW | lock, tt |
+| power (lock) | ≤ 13.5 mW | 8.88 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 2.19, buffers 4.71, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.29, filter 0.20, bias 0.38 mW | lock, tt |
 | lock_corners (lock) | ≤ 100 ps | met at tt (the same run); ss and ff not run in CI yet, pending | lock, tt |
 | bandwidth, peaking, damping, gain spread, lock time (model) | | the model is not built: pending | — |
 | jitter (model estimate) | ≤ 12 ps | the jitter budget is not built: pending | — |
@@ -87,9 +88,10 @@ span) and the number of code steps whose frequency falls at either end. At the
 band whose span is centred nearest 800 MHz, VI is set for 800 MHz, and the bench
 measures the ring's gain with both ports and with VI alone (Kp/K), the ring's
 power, and the supply push, with the ring's and the buffers' supplies moved
-together by ±5 % of 1.8 V. The push is printed and gates nothing. It came to 299
-… 1011 MHz/V over the six points, against a ring gain of 106 … 460 MHz/V there
-(vco, six points).
+together by ±5 % of 1.8 V. The push is printed and gates nothing. It came to
+−35 … +519 MHz/V over the six points (116 and 176 MHz/V at tt, 374 and
+519 MHz/V at ss, −35 and +62 MHz/V at ff, at 125 and −40 °C), against a ring
+gain of 207 … 544 MHz/V there (vco, six points).
 
 The band hold check follows the band search. For each target 50·N MHz (N = 8 …
 16) the bench lists the bands that the search can keep at the run's own

@@ -37,9 +37,10 @@ pending list (`signoff/pending`) under their own key.
 ## Review of the first loop
 
 Findings F1, F2, F7, F9, F10, F12, F13, G1 and G3 are answered below, and the
-logic's half of F4, F8, G2 and G5. The other findings of that review (F3, F5,
-F6, F11, F14, F15, G4) belong to parts not built yet and stand in the pending
-list.
+logic's half of F4, F8, G2 and G5. F3, F5, F6, F11, F15 and G4 belong to parts
+not built yet and stand in the pending list as `kokloop:spec:static_phase_error_mismatch`,
+`pfd-drive-loads`, `cp-enable`, `phases-taps`, `loop-speed` and `pump-low-trim`.
+F14 is answered by the files' style and is not a row.
 
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
@@ -55,3 +56,13 @@ list.
 | F8 — the divider loads N without synchronisation | N reaches the divider only while RSTB is low, and the sequencer holds RSTB low through a change of N | logic built: no case changed N with the divider running; the transistor divider's side is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters), check "N never changed while the divider ran" in every case |
 | G2 — the drift budget as the search margin | register MARGIN (default 14/256 of the target, 5.5 %) on both sides of the target at the ends of VI (`rtl/cal.sv`); the vco bench checks every target at each corner and temperature end (row band_hold) | logic built: each lock case checks that the band kept clears the target by the margin at both ends; band hold met at five of six points, missed at ss 125 °C (2 of 9 targets), pending | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters); `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6` |
 | G5 — the first DIV edge after release | PRESET and RSTB released on REF's falling edge (`rtl/seq.sv`); lock compares the count with M·N/2 | logic built, and the divider model's first edge comes ⌊N/2⌋ ring cycles after release; the transistor divider's first period is pending (`div-start`) | `signoff sim signoff/kokloop.toml logic --corner tt` (model with hand-chosen tt-like parameters) |
+
+## Review of part 3
+
+| finding | test or run | status | run that shows it |
+|---|---|---|---|
+| H2 — the plates' hold node collapses in level 1 | VPL from a native source follower with an IBAND unit as its idle load (`spice/ring.sp`); design bench ring_band_tb: 300 ns from the vco bench's kick with the top-level loads, frequency 20 ns in and settled, the plates' extremes and VPL over the last 35 ns | met at tt: VPL 0.773 V in level 0 (band 8) and 0.804 V in level 1 (band 24), the floating CB plates of level 1 at +0.093 V and above, no plate below −0.09 V, the frequency over the last 40 ns unchanged in both (notes: ring-vpl-hold) | `signoff sim benches/blocks.toml ring_band_tb --corner tt --at band=8,24 --at vi=0.45 --at iband=9.513 -j 2` |
+| H1 — the ring too slow to survive drawing | the vco bench's f_high at ss 125 °C against 1.25 GHz | first attempt, not on main: 1.38 GHz at ss 125 °C with 335 MHz at ff −40 °C (settled scratch runs), held back by the overlap that the bench's first-period reading gives at ss 125 °C, the ring gain at ss and the ring's power; pending `range-high-margin` (notes: ring-speed-for-drawing) | scratch runs of the attempt's ring; its vco runs in the note |
+| H12 — the bottom of VI dead at ff −40 °C | the gain at the ends of VI's range against its peak, VI = VP in 0.1 V steps | 0.018 at the bottom of band 31 at ff −40 °C on main's ring; 0.82 and 0.72 with twice the pair's degeneration on the attempt's ring; pending `tuning-window` (notes: ring-tuning-window) | scratch runs, settled frequency |
+| H4 — the band table read before the ring settles | the vco bench started from a settled state | not done; pending `vco-settled-periods` | — |
+| H3 — the remaining band drift is structural | none before the specification is built (seven attempts) | pending `ring-drift` and `kokloop:spec:band_hold` | vco bench, six points |
