@@ -299,3 +299,39 @@ def secant_root(points, target):
 def vi_margin(v, lo, hi):
     """How far v lies inside lo ... hi; negative outside."""
     return min(v - lo, hi - v)
+
+
+# ------------------------------------------------------ the tuning pair's ends
+def interval_gains(points):
+    """Gain of each interval between successive measured (VI, f) points, in
+    order of VI, in f per volt."""
+    pts = sorted(points)
+    if len(pts) < 3:
+        raise MeasureError("interval gains need three measured points or more")
+    if not all(math.isfinite(x) for p in pts for x in p):
+        raise MeasureError("a measured point is not finite")
+    for a, b in zip(pts[:-1], pts[1:]):
+        if not b[0] > a[0]:
+            raise MeasureError("two points at VI %.4g" % a[0])
+    return [(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(pts[:-1], pts[1:])]
+
+
+def end_gain_ratios(points):
+    """The first and the last interval's gain over VI, each against the
+    largest interval gain of the same curve."""
+    g = interval_gains(points)
+    top = max(g)
+    if not top > 0:
+        raise MeasureError("no interval of the curve rises (largest gain %.4g)" % top)
+    return g[0] / top, g[-1] / top
+
+
+def least_end(ratios):
+    """The least end ratio of {band: (low end, high end)}, as (ratio, band,
+    end). A tie goes to the lower band, then to the low end."""
+    items = [(r, b, end) for b, pair in ratios.items() for r, end in zip(pair, ("low", "high"))]
+    if not items:
+        raise MeasureError("no end ratio to choose from")
+    if not all(math.isfinite(r) for r, _, _ in items):
+        raise MeasureError("an end ratio is not finite")
+    return min(items, key=lambda x: (x[0], x[1], x[2] != "low"))

@@ -10,12 +10,14 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from loopbench import ROOT, SPICEINIT, BenchError, env, say  # noqa: E402
-from measure import (MeasureError, band_nearest, band_table, kept_bands, line_root,  # noqa: E402
-                     overlap_min_pct, secant_root, steps_down, vi_at, vi_margin)
+from measure import (MeasureError, band_nearest, band_table, end_gain_ratios, interval_gains,  # noqa: E402
+                     kept_bands, least_end, line_root, overlap_min_pct, secant_root, steps_down, vi_at,
+                     vi_margin)
 
 CODES = 64
 VI_LO = 0.45               # VI's usable range, the pumps' compliance
 VI_HI = 1.25
+VI_MID = 0.85
 TEMP_ENDS = (-40.0, 125.0)
 F800 = 800.0
 GAIN_DV = 0.05
@@ -33,16 +35,40 @@ SECANT_TOL = 5e-3
 SECANT_RUNS = 4
 BEYOND = 0.4
 
-# Table points: one period, from the second to the third rising crossing of
-# S1P, at reltol 3e-3. Gain points: two periods, from the second crossing
-# on, at 1e-3, with the ring's supply current averaged over them. A run
-# lasts span times the guessed period. The third crossing comes within 2.25
-# periods of the kick, so a table run stops at 2.6 guessed periods.
+# Table points: the first period after the settled start, which begins at a
+# rising crossing of S1P, to the next rising crossing, at reltol 3e-3. Gain
+# points: the first two periods, at 1e-3, with the ring's supply current
+# averaged over them. A run lasts span times the guessed period, which holds
+# its last crossing when the guess is short of the period by 17 %.
 MODES = {
-    "table": {"reltol": "3e-3", "last_rise": 3, "periods": 1, "span": 2.6},
-    "gain": {"reltol": "1e-3", "last_rise": 4, "periods": 2, "span": 4.4},
+    "table": {"reltol": "3e-3", "periods": 1, "span": 1.2},
+    "gain": {"reltol": "1e-3", "periods": 2, "span": 2.35},
 }
 STEPS = 52                 # steps a guessed period
+
+# Settled start: a level is B5 B4 (codes 0-15, 16-31, 32-47, 48-63). At each
+# temperature that the bench runs at, the level's eighth code runs SETTLE_S
+# from the kick at VI = VP = 0.85 V, and its state at the last rising crossing
+# of S1P starts every point of the level. The ring nodes, the switched
+# capacitors' plates and VPL are forced. The bias nodes are printed only:
+# forced from that band they start another band or VI up to 27 % off, where
+# each point's own operating point holds them within a few millivolts. The
+# settling run takes half the table's steps a period: its state then starts
+# the points as well as one of 28 ns at the table's step.
+LEVEL_SIZE = 16
+LEVELS = CODES // LEVEL_SIZE
+SETTLE_S = 20e-9
+SETTLE_STEPS = 26
+SETTLE_GUESS = 2.5e-9      # first guess of the lowest level's period
+RING_NODES = ["s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"]
+PLATES = ["xring.k%s%d%s" % (c, i, side) for c in "ab" for i in range(1, 5) for side in "pn"]
+FORCED = RING_NODES + PLATES + ["xring.vpl"]
+STATE_NODES = FORCED + ["xring.vbp", "xring.vbn", "xring.vtune"]
+
+# End gains: VI = VP in 0.1 V steps over VI's range, on each level's end codes
+# and the 800 MHz band
+GAIN_BANDS = tuple(b for level in range(LEVELS) for b in (LEVEL_SIZE * level, LEVEL_SIZE * (level + 1) - 1))
+GAIN_VIS = [round(VI_LO + 0.1 * k, 4) for k in range(9)]
 
 # The bias block's IREF_B settles within 2.4 us of start at every corner; it
 # is read as its average over the last 0.4 us of a 3.4 us run.
@@ -56,6 +82,13 @@ LANE_LOAD = os.path.join(ROOT, "benches", "cells", "lane_load.sp")
 
 POINT = re.compile(r"^point (\d+) f_mhz (\S+) power_mw (\S+)\s*$")
 FAILED = re.compile(r"^point (\d+) no oscillation\s*$")
+STATE = re.compile(r"^state (\d+) (\S+) (\S+)\s*$")
+SETTLED = re.compile(r"^settle (\d+) period (\S+)\s*$")
+UNSETTLED = re.compile(r"^settle (\d+) no oscillation\s*$")
+
+
+def level_of(code):
+    return code // LEVEL_SIZE
 
 
 def read_point(line, n):
@@ -102,6 +135,62 @@ def read_points(lines, n, power):
     return [got[i] for i in range(n)]
 
 
+def read_states(lines, levels, vdd):
+    """Each level's settled state {node: volts} and period from a settling
+    run's output. A node or a period missing, twice or unreadable, or a
+    voltage outside the rails by more than 0.5 V, is an error."""
+    states = {level: {} for level in levels}
+    periods = {}
+    for line in lines:
+        text = line.strip()
+        if not (text.startswith("state ") or text.startswith("settle ")):
+            continue
+        m = UNSETTLED.match(text)
+        if m:
+            raise MeasureError("no oscillation in the settling run of level %s" % m.group(1))
+        m = STATE.match(text) or SETTLED.match(text)
+        if not m or int(m.group(1)) not in states:
+            raise MeasureError("unreadable settling line %r" % text)
+        level = int(m.group(1))
+        try:
+            value = float(m.group(3) if m.re is STATE else m.group(2))
+        except ValueError:
+            raise MeasureError("unreadable settling line %r" % text)
+        if not math.isfinite(value):
+            raise MeasureError("unreadable settling line %r" % text)
+        if m.re is STATE:
+            node = m.group(2).lower()
+            if node not in STATE_NODES:
+                raise MeasureError("unexpected node in settling line %r" % text)
+            if node in states[level]:
+                raise MeasureError("node %s of level %d printed twice" % (node, level))
+            if not -0.5 <= value <= vdd + 0.5:
+                raise MeasureError("implausible settled voltage %r" % text)
+            states[level][node] = value
+        else:
+            if level in periods:
+                raise MeasureError("level %d settled twice" % level)
+            if not value > 0:
+                raise MeasureError("unreadable settling line %r" % text)
+            periods[level] = value
+    for level in levels:
+        missing = [n for n in STATE_NODES if n not in states[level]]
+        if missing:
+            raise MeasureError("level %d: %d of %d nodes not printed, the first %s"
+                               % (level, len(missing), len(STATE_NODES), missing[0]))
+        if level not in periods:
+            raise MeasureError("level %d: no settled period" % level)
+    return states, periods
+
+
+def ic_text(state):
+    """.ic lines that force a settled state's ring nodes, plates and VPL."""
+    lines = []
+    for k in range(0, len(FORCED), 6):
+        lines.append(".ic " + " ".join("v(%s)=%.6f" % (n, state[n]) for n in FORCED[k:k + 6]))
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------ decks
 def iband_deck(header, netlist, vdd):
     """The bias block alone, clocked at fref, its IREF_B into a copy of the
@@ -129,31 +218,14 @@ echo "iband = $&ibm"
 """ % {"header": header, "netlist": netlist, "vdd": vdd, "tstop": IBAND_TO_US, "tfrom": IBAND_FROM_US}
 
 
-def deck_text(title, header, netlist, vdd, reltol, mode, points, first_guess, iband):
-    """One ngspice run over points, each a dict of code, vi, vp, vddr and
-    vddb, and an optional guess of its period (else the last period measured
-    times 1.1). Each prints its frequency (and ring power in gain mode). The
+def circuit_text(title, header, netlist, vdd, iband, start):
+    """The ring with its top-level loads, started by start (.ic lines). The
     ring's IBAND takes iband, the bias block's IREF_B at this corner and
     temperature."""
-    m = MODES[mode]
-    n = len(points)
-    # Pad every vector by one: ngspice takes a vector of one as a scalar and
-    # refuses to index it.
-    setup = []
-    for name, key in (("pcode", "code"), ("pvi", "vi"), ("pvp", "vp"), ("pvr", "vddr"), ("pvb", "vddb"),
-                      ("pguess", "guess")):
-        setup.append("let %s = vector(%d)" % (name, n + 1))
-        for i, p in enumerate(points):
-            setup.append("let %s[%d] = %.9g" % (name, i, p.get(key, 0.0) if key == "guess" else p[key]))
     phases = ["s1p", "s2p", "s3p", "s4p", "s1n", "s2n", "s3n", "s4n"]
     comp = ["s1n", "s2n", "s3n", "s4n", "s1p", "s2p", "s3p", "s4p"]
     loads = "\n".join("xb%d %s %s p%d t%d vddb 0 phbuf\nxl%d p%d vddl 0 lane_load\nxt%d t%d vddl 0 divtap"
                       % (i, phases[i], comp[i], i, i, i, i, i, i) for i in range(8))
-    bits = "\n".join("""    if k = %d
-      alter @vb%d[dc] = bvv
-    end""" % (k, k) for k in range(6))
-    power = ("\n        meas tran ir avg i(vddr) from=ta to=tb\n        let pw = -1e3*ir*vrv"
-             if mode == "gain" else "")
     return """* vco: %(title)s
 .include %(header)s
 .include %(netlist)s
@@ -185,30 +257,145 @@ xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 ring
 * buffers, lane loads, divider taps
 %(loads)s
 
-* Kick the first stage: the ring starts alone too, but later.
-.ic v(s1p)=0 v(s1n)=1.5
+%(start)s
 .option method=trap
+""" % {"title": title, "header": header, "netlist": netlist, "iband": iband, "lane": LANE_LOAD, "vdd": vdd,
+       "loads": loads, "start": start}
 
-* Each point is measured over %(what)s from the second rising crossing of
-* S1P at half the ring's supply after the kick, with the step at 1/%(steps)d of
-* the guessed period.
+
+def bits_text(code, vdd):
+    """Control lines that set the band bits to the value of the expression code."""
+    bits = "\n".join("""    if k = %d
+      alter @vb%d[dc] = bvv
+    end""" % (k, k) for k in range(6))
+    return """  let bt = %s
+  let k = 0
+  while k < 6
+    let bit = bt - 2*floor(bt/2)
+    let bt = floor(bt/2)
+    let bvv = bit*%g
+%s
+    let k = k + 1
+  end""" % (code, vdd, bits)
+
+
+def settle_text(title, header, netlist, vdd, iband, guesses):
+    """Each level's eighth code from the kick for SETTLE_S at VI = VP = 0.85 V,
+    at the table's tolerance. Prints its period and, at the last
+    rising crossing of S1P, every node of STATE_NODES. guesses holds a first
+    guess of each level's period, or 0 for 0.75 of the level below's."""
+    kick = "* Kick the first stage: the ring starts alone too, but later.\n.ic v(s1p)=0 v(s1n)=1.5"
+    setup = ["let lguess = vector(%d)" % (LEVELS + 1)]
+    setup += ["let lguess[%d] = %.9g" % (k, g) for k, g in enumerate(guesses)]
+    states = "\n".join("""          meas tran q find v(%s) at=$&tx
+          echo "state $&il %s $&q\"""" % (n, n) for n in STATE_NODES)
+    return circuit_text(title, header, netlist, vdd, iband, kick) + """
+* Each level runs from the kick, and the last period before its end is
+* measured, with the step at 1/%(steps)d of the guessed period.
 .control
 set num_threads=1
 option reltol=%(reltol)s
 setplot const
 %(setup)s
+let vh = %(vdd)g/2
+set vhs = "$&vh"
+alter @vvi[dc] = %(vmid)g
+alter @vvp[dc] = %(vmid)g
+let test = lguess[0]
+let il = 0
+while il < %(levels)d
+  let code = %(size)d*il + %(size)d/2
+%(bits)s
+  if lguess[il] > 0
+    let test = lguess[il]
+  end
+
+  * run again with the measured period when the guess was over 1.3 times it
+  let tries = 0
+  let done = 0
+  let per = -1
+  while tries < %(tries)d
+    let tstep = test/%(steps)d
+    tran $&tstep %(tstop)g 0 $&tstep
+    let tx = -1
+    let tw = -1
+    let per = -1
+    meas tran tx when v(s1p)=$vhs rise=last
+    if tx > 0
+      let tl = tx - tstep
+      meas tran tw when v(s1p)=$vhs rise=last to=$&tl
+      if tw > 0
+        let per = tx - tw
+        if test < per*1.3
+%(states)s
+          echo "settle $&il period $&per"
+          let done = 1
+        end
+      end
+    end
+    set pers = "$&per"
+    set dones = "$&done"
+    destroy all
+    setplot const
+    let per = $pers
+    let done = $dones
+    let tries = tries + 1
+    if done > 0
+      let tries = %(tries)d
+    else
+      if per > 0
+        let test = per*1.1
+      else
+        let test = test*2.5
+      end
+    end
+  end
+  if done = 0
+    echo "settle $&il no oscillation"
+    quit 1
+  end
+  let test = per*0.75
+  let il = il + 1
+end
+.endc
+.end
+""" % {"steps": SETTLE_STEPS, "reltol": MODES["table"]["reltol"], "setup": "\n".join(setup), "vdd": vdd,
+       "vmid": VI_MID, "levels": LEVELS, "size": LEVEL_SIZE, "bits": bits_text("code", vdd), "tries": TRIES,
+       "tstop": SETTLE_S, "states": states}
+
+
+def deck_text(title, header, netlist, vdd, reltol, mode, points, first_guess, iband, state, direct_op=True):
+    """One ngspice run over points, each a dict of code, vi, vp, vddr and
+    vddb, and an optional guess of its period (else the last period measured
+    times 1.1), every one started from the settled state of their level.
+    Each prints its frequency (and ring power in gain mode). Without
+    direct_op, each operating point goes to gmin stepping at once."""
+    m = MODES[mode]
+    n = len(points)
+    # Pad every vector by one: ngspice takes a vector of one as a scalar and
+    # refuses to index it.
+    setup = []
+    for name, key in (("pcode", "code"), ("pvi", "vi"), ("pvp", "vp"), ("pvr", "vddr"), ("pvb", "vddb"),
+                      ("pguess", "guess")):
+        setup.append("let %s = vector(%d)" % (name, n + 1))
+        for i, p in enumerate(points):
+            setup.append("let %s[%d] = %.9g" % (name, i, p.get(key, 0.0) if key == "guess" else p[key]))
+    power = ("\n        meas tran ir avg i(vddr) from=ta to=tb\n        let pw = -1e3*ir*vrv"
+             if mode == "gain" else "")
+    start = "* the level's settled state: ring nodes, plates, VPL\n" + ic_text(state)
+    return circuit_text(title, header, netlist, vdd, iband, start) + """
+* Each point is measured over %(what)s from the start, where S1P crosses half
+* the ring's supply, to its rising crossings after the first step, with the
+* step at 1/%(steps)d of the guessed period.
+.control
+set num_threads=1
+option reltol=%(reltol)s%(noopiter)s
+setplot const
+%(setup)s
 let test = %(first_guess).6g
 let ip = 0
 while ip < %(n)d
-  let bt = pcode[ip]
-  let k = 0
-  while k < 6
-    let bit = bt - 2*floor(bt/2)
-    let bt = floor(bt/2)
-    let bvv = bit*%(vdd)g
 %(bits)s
-    let k = k + 1
-  end
   let viv = pvi[ip]
   let vpv = pvp[ip]
   let vrv = pvr[ip]
@@ -230,16 +417,14 @@ while ip < %(n)d
   while tries < %(tries)d
     let tstep = test/%(steps)d
     let tstop = test*%(span)g
+    let tdel = tstep
     tran $&tstep $&tstop 0 $&tstep
-    let ta = -1
+    let ta = 0
     let tb = -1
     let pw = -1
-    meas tran ta when v(s1p)=$vhs rise=2
-    meas tran tb when v(s1p)=$vhs rise=%(last_rise)d
-    if ta > 0
-      if tb > ta
-        let per = (tb - ta)/%(periods)d%(power)s
-      end
+    meas tran tb when v(s1p)=$vhs rise=%(periods)d td=$&tdel
+    if tb > ta
+      let per = (tb - ta)/%(periods)d%(power)s
     end
     set pers = "$&per"
     set pws = "$&pw"
@@ -268,10 +453,9 @@ while ip < %(n)d
 end
 .endc
 .end
-""" % {"title": title, "header": header, "netlist": netlist, "iband": iband,
-       "lane": LANE_LOAD, "vdd": vdd, "loads": loads,
-       "reltol": reltol, "setup": "\n".join(setup), "first_guess": first_guess, "n": n, "bits": bits,
-       "tries": TRIES, "steps": STEPS, "span": m["span"], "last_rise": m["last_rise"],
+""" % {"reltol": reltol, "noopiter": "" if direct_op else "\noption noopiter", "setup": "\n".join(setup),
+       "first_guess": first_guess, "n": n,
+       "bits": bits_text("pcode[ip]", vdd), "tries": TRIES, "steps": STEPS, "span": m["span"],
        "periods": m["periods"], "power": power,
        "what": "one period" if m["periods"] == 1 else "%d periods" % m["periods"]}
 
@@ -316,6 +500,8 @@ class Bench:
         self.runs = 0
         self.seconds = 0.0
         self.ibands = {}
+        self.states = {}
+        self.direct_op = {}
 
     def iband(self, temp):
         """IREF_B in A at temp, from one run of the bias block."""
@@ -351,12 +537,10 @@ class Bench:
                 "vddr": self.vdd if vddr is None else vddr, "vddb": self.vdd if vddb is None else vddb,
                 "guess": guess}
 
-    def run(self, name, temp, mode, points, first_guess, show):
-        """Measure points at temp in one ngspice run; show(i, f, p) prints
-        each point's progress as it comes. Returns (f in MHz, ring power in
-        mW) for each point."""
-        deck = deck_text("%s, %g C" % (name, temp), self.headers[temp], self.netlist, self.vdd,
-                         MODES[mode]["reltol"], mode, points, first_guess, self.iband(temp))
+    def ngspice(self, name, deck, watch):
+        """Run one deck, passing each line of its output to watch as it
+        comes. Returns its lines, then those of its error stream, its exit
+        code and its log."""
         path = os.path.join(self.dir, name + ".sp")
         log = os.path.join(self.dir, name + ".log")
         with open(path, "w") as f:
@@ -364,21 +548,116 @@ class Bench:
         self.runs += 1
         t0 = time.time()
         text = []
-        with open(log, "w") as out:
+
+        # Keep the error stream apart: ngspice writes its notes there at once
+        # while its output waits in a buffer, and a gmin stepping note landed
+        # inside an echoed line.
+        with open(log, "w") as out, open(log + ".err", "w+") as err:
             proc = subprocess.Popen(["ngspice", "-b", path], cwd=self.dir, stdout=subprocess.PIPE,
-                                    stderr=subprocess.STDOUT, text=True, errors="replace")
+                                    stderr=err, text=True, errors="replace")
             try:
                 for line in proc.stdout:
                     out.write(line)
                     text.append(line)
-                    got = read_point(line, len(points))
-                    if got and got[1] is not None:
-                        show(got[0], got[1], got[2])
+                    watch(line)
             finally:
                 if proc.poll() is None:
                     proc.kill()
                 rc = proc.wait()
+            err.seek(0)
+            notes = err.readlines()
+            out.writelines(notes)
         self.seconds += time.time() - t0
+        return text + notes, rc, log
+
+    def settled(self, temp):
+        """Each level's settled state and period at temp, from one settling
+        run, made once in this bench run."""
+        if temp in self.states:
+            return self.states[temp]
+        if self.temp in self.states:
+            guesses = [1.1 * self.states[self.temp][1][level] for level in range(LEVELS)]
+        else:
+            guesses = [SETTLE_GUESS] + [0.0] * (LEVELS - 1)
+        name = "settle_%g" % temp
+        deck = settle_text("%s, %g C" % (name, temp), self.headers[temp], self.netlist, self.vdd,
+                           self.iband(temp), guesses)
+
+        def watch(line):
+            m = SETTLED.match(line.strip())
+            if m:
+                say("vco: level %s settled at %g C (band %d, VI %.2f V): %.2f MHz"
+                    % (m.group(1), temp, LEVEL_SIZE * int(m.group(1)) + LEVEL_SIZE // 2, VI_MID,
+                       1e-6 / float(m.group(2))))
+        text, rc, log = self.ngspice(name, deck, watch)
+        for line in text:
+            m = UNSETTLED.match(line.strip())
+            if m:
+                raise BenchError("%s: no oscillation in level %s's settling run (band %d, VI %.2f V; see %s)"
+                                 % (name, m.group(1), LEVEL_SIZE * int(m.group(1)) + LEVEL_SIZE // 2, VI_MID, log))
+
+        # A failed measure of a try is retried in the deck; any other error voids the run.
+        checked = re.sub(r"(?im)^\s*error: measure\s+(tx|tw)\s.*$", "", "".join(text))
+        if rc != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", checked):
+            raise BenchError("ngspice failed in %s (see %s)" % (name, log))
+        try:
+            states, periods = read_states(text, range(LEVELS), self.vdd)
+        except MeasureError as e:
+            raise BenchError("%s: %s (see %s)" % (name, e, log))
+        for level in range(LEVELS):
+            st = states[level]
+            say("vco: level %d at %g C: VBP %.4f V, VBN %.4f V, VTUNE %.4f V, VPL %.4f V, plates %.3f ... %.3f V"
+                % (level, temp, st["xring.vbp"], st["xring.vbn"], st["xring.vtune"], st["xring.vpl"],
+                   min(st[n] for n in PLATES), max(st[n] for n in PLATES)))
+        self.states[temp] = (states, periods)
+        return self.states[temp]
+
+    def run(self, name, temp, mode, points, first_guess, show):
+        """Measure points at temp, in one ngspice run for each level and ring
+        supply among them, each from its level's settled state; show(i, f, p)
+        prints each point's progress as it comes. Returns (f in MHz, ring
+        power in mW) for each point."""
+        states = self.settled(temp)[0]
+        groups = []
+        for p in points:
+            if (level_of(p["code"]), p["vddr"]) not in groups:
+                groups.append((level_of(p["code"]), p["vddr"]))
+        res = [None] * len(points)
+        guess = first_guess
+        for level, vddr in groups:
+            index = [i for i, p in enumerate(points) if (level_of(p["code"]), p["vddr"]) == (level, vddr)]
+
+            # A pushed supply starts from the state scaled with it: at the
+            # nominal state the push read 73 against 155 MHz/V settled.
+            state = {n: v * vddr / self.vdd for n, v in states[level].items()}
+            label = "%s_l%d" % (name, level) + ("" if vddr == self.vdd else "_vdd%g" % vddr)
+            got = self.run_level(label, temp, mode, [points[i] for i in index], guess,
+                                 state, lambda k, f, p: show(index[k], f, p))
+            for k, i in enumerate(index):
+                res[i] = got[k]
+            guess = 1.1e-6 / got[-1][0]
+        return res
+
+    def run_level(self, name, temp, mode, points, first_guess, state, show):
+        """Measure points of one level at temp in one ngspice run."""
+        deck = deck_text("%s, %g C" % (name, temp), self.headers[temp], self.netlist, self.vdd,
+                         MODES[mode]["reltol"], mode, points, first_guess, self.iband(temp), state,
+                         self.direct_op.get(temp, True))
+
+        def watch(line):
+            got = read_point(line, len(points))
+            if got and got[1] is not None:
+                show(got[0], got[1], got[2])
+        text, rc, log = self.ngspice(name, deck, watch)
+
+        # Where the operating point of nearly every run needed gmin stepping,
+        # the later runs at that temperature skip the direct attempt: that
+        # saves about a quarter of a cold run and moves no frequency.
+        joined = "".join(text)
+        trans = len(re.findall(r"(?im)^no\. of data rows", joined))
+        stepped = len(re.findall(r"(?im)^note: starting dynamic gmin stepping", joined))
+        if trans >= 4 and stepped >= 0.8 * trans:
+            self.direct_op[temp] = False
         for line in text:
             got = FAILED.match(line.strip())
             if got and int(got.group(1)) < len(points):
@@ -387,7 +666,7 @@ class Bench:
                                  % (name, p["code"], p["vi"], p["vp"], p["vddr"], log))
 
         # A failed measure of a try is retried in the deck; any other error voids the run.
-        checked = re.sub(r"(?im)^\s*error: measure\s+(ta|tb)\s.*$", "", "".join(text))
+        checked = re.sub(r"(?im)^\s*error: measure\s+tb\s.*$", "", "".join(text))
         if rc != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", checked):
             raise BenchError("ngspice failed in %s (see %s)" % (name, log))
         try:
@@ -397,17 +676,40 @@ class Bench:
 
 
 # ------------------------------------------------------------- the table
-def band_table_run(bench):
-    """Every code at both ends of VI, at the run's own temperature."""
-    points = [bench.point(c, v) for v in (VI_LO, VI_HI) for c in range(CODES)]
-    points[0]["guess"] = points[CODES]["guess"] = 5e-9
+def level_order(level):
+    """A level's table and end-gain points, (code, VI), in an order where each
+    period lies near the one before: the lowest code up VI, the codes up at
+    the top of VI, the highest code down VI, the codes down at the bottom."""
+    lo, hi = LEVEL_SIZE * level, LEVEL_SIZE * (level + 1) - 1
+    order = [(lo, v) for v in GAIN_VIS]
+    order += [(c, VI_HI) for c in range(lo + 1, hi + 1)]
+    order += [(hi, v) for v in reversed(GAIN_VIS[:-1])]
+    order += [(c, VI_LO) for c in range(hi - 1, lo, -1)]
+    return order
 
-    def show(i, f, p):
-        say("vco: band %d of %d, VI %.2f V: %.2f MHz" % (i % CODES + 1, CODES, points[i]["vi"], f))
-    res = bench.run("table", bench.temp, "table", points, 5e-9, show)
-    fl = [res[c][0] for c in range(CODES)]
-    fh = [res[CODES + c][0] for c in range(CODES)]
-    return band_table(fl, fh)
+
+def band_table_run(bench):
+    """Every code at both ends of VI, and each level's end codes at every
+    step of GAIN_VIS, at the run's own temperature. Returns the checked
+    table and the end codes' curves {code: [(VI, f)]}."""
+    f = {}
+    guess = 5e-9
+    total = LEVELS * len(level_order(0))
+    for level in range(LEVELS):
+        order = level_order(level)
+        points = [bench.point(c, v) for c, v in order]
+
+        def show(i, freq, p, order=order, done=len(f)):
+            c, v = order[i]
+            say("vco: band %d, VI %.2f V: %.2f MHz (%s, %d of %d)"
+                % (c, v, freq, "table" if v in (VI_LO, VI_HI) else "end gains", done + i + 1, total))
+        res = bench.run("table", bench.temp, "table", points, guess, show)
+        for key, r in zip(order, res):
+            f[key] = r[0]
+        guess = 1.1e-6 / f[(LEVEL_SIZE * (level + 1) - 1, VI_LO)]
+    fl, fh = band_table([f[(c, VI_LO)] for c in range(CODES)], [f[(c, VI_HI)] for c in range(CODES)])
+    curves = {b: [(v, f[(b, v)]) for v in GAIN_VIS] for b in GAIN_BANDS}
+    return fl, fh, curves
 
 
 # ------------------------------------------------------- the 800 MHz point
@@ -447,6 +749,33 @@ def point_800(bench, fl, fh, figures):
     figures += [("v800_v", "%.4f" % v800), ("kvco_mhz_per_v", "%.3f" % kv), ("kp_ratio", "%.5f" % (1 - kiv / kv)),
                 ("ring_power_mw", "%.4f" % g[0][1]), ("band_800", "%d" % b800),
                 ("push_mhz_per_v", "%.2f" % ((f[6] - f[5]) / (2 * PUSH_DV)))]
+    return b800
+
+
+# -------------------------------------------------------------- end gains
+def end_gains(bench, fl, fh, curves, b800, figures):
+    """The first and the last interval's gain of each end code and of the
+    800 MHz band against the largest interval gain of the same band."""
+    if b800 not in curves:
+        inner = GAIN_VIS[1:-1]
+        points = [bench.point(b800, v, guess=1.1e-6 / (fl[b800] + (v - VI_LO) * (fh[b800] - fl[b800]) / (VI_HI - VI_LO)))
+                  for v in inner]
+
+        def show(i, f, p):
+            say("vco: band %d, VI %.2f V: %.2f MHz (end gains, %d of %d)" % (b800, inner[i], f, i + 1, len(inner)))
+        res = bench.run("gain_ends", bench.temp, "table", points, points[0]["guess"], show)
+        curves[b800] = [(VI_LO, fl[b800])] + [(v, r[0]) for v, r in zip(inner, res)] + [(VI_HI, fh[b800])]
+    ratios = {}
+    for b in sorted(curves):
+        gains = interval_gains(curves[b])
+        ratios[b] = end_gain_ratios(curves[b])
+        k = gains.index(max(gains))
+        say("vco: band %d: end gains %.3f (%.2f ... %.2f V) and %.3f (%.2f ... %.2f V) of its largest, %.1f MHz/V at %.2f ... %.2f V"
+            % (b, ratios[b][0], GAIN_VIS[0], GAIN_VIS[1], ratios[b][1], GAIN_VIS[-2], GAIN_VIS[-1], gains[k],
+               GAIN_VIS[k], GAIN_VIS[k + 1]))
+    r, b, end = least_end(ratios)
+    say("vco: least end-gain ratio %.3f at band %d, %s end of VI" % (r, b, end))
+    figures.append(("gain_end_ratio_min", "%.4f" % r))
 
 
 # ------------------------------------------------------------ band hold
@@ -503,10 +832,8 @@ def band_hold(bench, fl, fh, figures):
     # every kept band at both ends of VI at the other temperature
     fo = {}
     if union:
-        points = [bench.point(b, v) for v in (VI_LO, VI_HI) for b in union]
-        for start in (0, len(union)):
-            b, own = points[start]["code"], (fl if start == 0 else fh)
-            points[start]["guess"] = 1.1e-6 / own[b]
+        points = [bench.point(b, v, guess=1.1e-6 / (fl[b] if v == VI_LO else fh[b]))
+                  for v in (VI_LO, VI_HI) for b in union]
 
         def show(i, f, p):
             b, v = points[i]["code"], points[i]["vi"]
@@ -602,7 +929,7 @@ def main():
     figures = []
 
     # the table and its figures
-    fl, fh = band_table_run(bench)
+    fl, fh, curves = band_table_run(bench)
     with open(os.path.join(folder, "tuning.csv"), "w") as f:
         f.write("code fl fh\n")
         for c in range(CODES):
@@ -616,7 +943,8 @@ def main():
     figures += [("f_low_mhz", "%.3f" % min(fl)), ("f_high_mhz", "%.3f" % max(fh)),
                 ("overlap_min_pct", "%.3f" % overlap), ("code_steps_down", "%d" % len(down))]
 
-    point_800(bench, fl, fh, figures)
+    b800 = point_800(bench, fl, fh, figures)
+    end_gains(bench, fl, fh, curves, b800, figures)
     band_hold(bench, fl, fh, figures)
 
     # print the figures once every measurement has passed

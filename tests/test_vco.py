@@ -2,11 +2,12 @@
 
 import math
 import os
+import re
 
 import pytest
 
-from measure import (MeasureError, band_nearest, band_table, kept_bands, line_root, overlap_min_pct,
-                     secant_root, steps_down, vi_at, vi_margin)
+from measure import (MeasureError, band_nearest, band_table, end_gain_ratios, interval_gains, kept_bands,
+                     least_end, line_root, overlap_min_pct, secant_root, steps_down, vi_at, vi_margin)
 import vco
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -180,6 +181,130 @@ def test_vi_margin():
     assert vi_margin(1.3, 0.45, 1.25) == pytest.approx(-0.05)
 
 
+# ------------------------------------------------------ the tuning pair's ends
+CURVE = [(0.45, 300.0), (0.55, 310.0), (0.65, 330.0), (0.75, 360.0), (0.85, 400.0),
+         (0.95, 435.0), (1.05, 460.0), (1.15, 475.0), (1.25, 480.0)]
+
+
+def test_interval_gains_in_order_of_vi():
+    gains = interval_gains(list(reversed(CURVE)))
+    assert gains == pytest.approx([100.0, 200.0, 300.0, 400.0, 350.0, 250.0, 150.0, 50.0])
+
+
+def test_end_gain_ratios():
+    # 100 and 50 MHz/V at the ends against 400 MHz/V at 0.75 ... 0.85 V
+    low, high = end_gain_ratios(CURVE)
+    assert low == pytest.approx(0.25)
+    assert high == pytest.approx(0.125)
+
+
+def test_end_gain_ratio_of_a_falling_end():
+    low, high = end_gain_ratios([(0.45, 300.0), (0.55, 299.0), (0.65, 320.0)])
+    assert low == pytest.approx(-10.0 / 210.0)
+    assert high == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.45, 300.0), (1.25, 480.0)],
+    [(0.45, 300.0), (0.45, 310.0), (0.65, 330.0)],
+    [(0.45, 300.0), (0.55, float("nan")), (0.65, 330.0)],
+    [(0.45, 300.0), (0.55, 290.0), (0.65, 280.0)],
+], ids=["two points", "same VI", "nan", "falling"])
+def test_end_gain_ratios_refuse(points):
+    with pytest.raises(MeasureError):
+        end_gain_ratios(points)
+
+
+def test_least_end_in_either_order():
+    ratios = {0: (0.62, 0.40), 16: (0.35, 0.81), 63: (0.90, 0.55)}
+    assert least_end(ratios) == (pytest.approx(0.35), 16, "low")
+    assert least_end(dict(reversed(list(ratios.items())))) == (pytest.approx(0.35), 16, "low")
+    # a tie goes to the lower band, then to the low end
+    assert least_end({31: (0.5, 0.3), 15: (0.3, 0.7)}) == (pytest.approx(0.3), 15, "low")
+    assert least_end({15: (0.7, 0.3), 31: (0.3, 0.5)}) == (pytest.approx(0.3), 15, "high")
+    assert least_end({8: (0.3, 0.3)}) == (pytest.approx(0.3), 8, "low")
+
+
+@pytest.mark.parametrize("ratios", [{}, {0: (0.5, float("nan"))}], ids=["none", "nan"])
+def test_least_end_refuses(ratios):
+    with pytest.raises(MeasureError):
+        least_end(ratios)
+
+
+# ------------------------------------------------------ the settled start
+def state_lines(levels, skip=None):
+    lines = []
+    for level in levels:
+        for k, node in enumerate(vco.STATE_NODES):
+            if (level, node) != skip:
+                lines.append("state %d %s %.6f" % (level, node, 0.01 * k + 0.1 * level))
+        lines.append("settle %d period %.6g" % (level, 1e-9 * (4 - level)))
+    return lines
+
+
+def test_read_states_known_answer():
+    lines = ["Circuit: * vco: settle_-40, -40 c", "tx = 2.5e-08"] + state_lines(range(4))
+    states, periods = vco.read_states(lines, range(4), 1.8)
+    assert sorted(states) == [0, 1, 2, 3]
+    assert states[2]["s1p"] == pytest.approx(0.2)
+    assert states[1]["xring.vtune"] == pytest.approx(0.1 + 0.01 * (len(vco.STATE_NODES) - 1))
+    assert periods == {0: pytest.approx(4e-9), 1: pytest.approx(3e-9), 2: pytest.approx(2e-9),
+                       3: pytest.approx(1e-9)}
+
+
+@pytest.mark.parametrize("lines", [
+    state_lines([0], skip=(0, "xring.kb3n")),
+    state_lines([0]) + ["state 0 s1p 0.9"],
+    state_lines([0]) + ["settle 0 period 2e-9"],
+    [line for line in state_lines([0]) if not line.startswith("settle")],
+    state_lines([0]) + ["state 0 s1p 0.9o"],
+    state_lines([0]) + ["state 0 s1p"],
+    state_lines([0]) + ["state 0 xring.vh 1.7"],
+    state_lines([0]) + ["state 5 s1p 0.9"],
+    state_lines([0]) + ["settle 0 no oscillation"],
+    [line.replace("s2n 0.030000", "s2n 2.500000") for line in state_lines([0])],
+    [line.replace("s2n 0.030000", "s2n nan") for line in state_lines([0])],
+    [line.replace("period 4e-09", "period -4e-09") for line in state_lines([0])],
+], ids=["missing node", "node twice", "period twice", "no period", "garbled", "short", "unknown node",
+        "unknown level", "no oscillation", "implausible", "nan", "negative period"])
+def test_read_states_refuses(lines):
+    with pytest.raises(MeasureError):
+        vco.read_states(lines, [0], 1.8)
+
+
+def test_ic_forces_ring_plates_and_vpl_only():
+    state = {n: 0.5 + 0.001 * k for k, n in enumerate(vco.STATE_NODES)}
+    text = vco.ic_text(state)
+    assert all(line.startswith(".ic ") for line in text.splitlines())
+    forced = [item.split("=")[0][2:-1] for line in text.splitlines() for item in line.split()[1:]]
+    assert forced == vco.FORCED
+    assert len(forced) == 25 and "xring.vpl" in forced
+    for node in ("xring.vbp", "xring.vbn", "xring.vtune"):
+        assert node not in text
+
+
+def test_levels_of_codes():
+    assert [vco.level_of(c) for c in (0, 15, 16, 31, 32, 47, 48, 63)] == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert vco.GAIN_BANDS == (0, 15, 16, 31, 32, 47, 48, 63)
+    assert vco.GAIN_VIS == pytest.approx([0.45 + 0.1 * k for k in range(9)])
+    assert vco.GAIN_VIS[0] == vco.VI_LO and vco.GAIN_VIS[-1] == vco.VI_HI
+
+
+@pytest.mark.parametrize("level", range(4))
+def test_level_order_covers_the_table_once(level):
+    order = vco.level_order(level)
+    lo, hi = 16 * level, 16 * level + 15
+    assert len(order) == len(set(order))
+    for c in range(lo, hi + 1):
+        assert (c, vco.VI_LO) in order and (c, vco.VI_HI) in order
+    for v in vco.GAIN_VIS:
+        assert (lo, v) in order and (hi, v) in order
+    assert len(order) == 32 + 2 * 7
+    # each point moves one code or one VI step from the one before
+    for (c0, v0), (c1, v1) in zip(order[:-1], order[1:]):
+        assert (abs(c1 - c0) == 1 and v1 == v0) or (c1 == c0 and abs(v1 - v0) == pytest.approx(0.1))
+
+
 # ------------------------------------------------------ the bench's decks
 def test_read_points_case():
     lines = open(os.path.join(CASES, "vco_points.log")).read().splitlines()
@@ -232,8 +357,12 @@ def test_header_at_refuses(tmp_path, text):
 def test_deck_sets_every_point():
     pts = [{"code": 5, "vi": 0.45, "vp": 0.45, "vddr": 1.8, "vddb": 1.8, "guess": 0.0},
            {"code": 40, "vi": 1.25, "vp": 0.85, "vddr": 1.71, "vddb": 1.71, "guess": 2e-9}]
-    text = vco.deck_text("test", "h.sp", "n.sp", 1.8, "3e-3", "table", pts, 5e-9, 9.5e-6)
+    state = {n: 0.9 for n in vco.STATE_NODES}
+    state["xring.kb4n"] = 0.123456
+    text = vco.deck_text("test", "h.sp", "n.sp", 1.8, "3e-3", "table", pts, 5e-9, 9.5e-6, state)
     assert "set num_threads=1" in text
+    assert "v(xring.kb4n)=0.123456" in text and "v(s1p)=0.900000" in text
+    assert ".ic v(s1p)=0 v(s1n)=1.5" not in text
     assert "IBR 0 iband dc 9.5e-06" in text
     assert "xring vi vp iband b0" in text
     assert "option reltol=3e-3" in text
@@ -241,7 +370,24 @@ def test_deck_sets_every_point():
                  "let pguess[1] = 2e-09", "let pguess[0] = 0"):
         assert line in text
     assert "xt7 t7 vddl 0 divtap" in text
-    assert "rise=3" in text and "rise=4" not in text
+    # one period from the start, two in gain mode
+    assert "let ta = 0" in text and "rise=1 td=$&tdel" in text and "rise=2" not in text
+    gain = vco.deck_text("test", "h.sp", "n.sp", 1.8, "1e-3", "gain", pts, 5e-9, 9.5e-6, state)
+    assert "rise=2 td=$&tdel" in gain and "avg i(vddr) from=ta to=tb" in gain
+    assert "noopiter" not in text
+    cold = vco.deck_text("test", "h.sp", "n.sp", 1.8, "3e-3", "table", pts, 5e-9, 9.5e-6, state, direct_op=False)
+    assert "option reltol=3e-3\noption noopiter\n" in cold
+
+
+def test_settle_deck_prints_every_node():
+    text = vco.settle_text("settle", "h.sp", "n.sp", 1.8, 9.5e-6, [3e-9, 0, 0, 0])
+    assert "set num_threads=1" in text
+    assert ".ic v(s1p)=0 v(s1n)=1.5" in text
+    assert "rise=last" in text and "tran $&tstep 2e-08 0 $&tstep" in text
+    for node in vco.STATE_NODES:
+        assert "find v(%s) at=$&tx" % node in text
+        assert "state $&il %s $&q" % node in text
+    assert "let lguess[0] = 3e-09" in text and "alter @vvi[dc] = 0.85" in text
 
 
 # ------------------------------------------- the whole bench on stand-ins
@@ -283,7 +429,8 @@ def standin_figures(temp, other, tempco):
     return {"f_low_mhz": fl[0], "f_high_mhz": fh[63], "overlap_min_pct": 100 * overlap, "code_steps_down": 1,
             "band_800": b800, "v800_v": standin_vi(b800, 800, temp, tempco),
             "kvco_mhz_per_v": 0.5 * standin_f(b800, 0.0, temp, tempco), "kp_ratio": 0.4, "ring_power_mw": 1.8,
-            "push_mhz_per_v": 800 / 1.8, "band_hold_misses": misses, "band_hold_margin_v": min(margins),
+            "push_mhz_per_v": 800 / 1.8, "gain_end_ratio_min": 1.0,
+            "band_hold_misses": misses, "band_hold_margin_v": min(margins),
             "band_drift_pct": 100 * (standin_f(0, 0.45, 125.0, tempco) / standin_f(0, 0.45, -40.0, tempco) - 1)}
 
 
@@ -319,6 +466,8 @@ def test_bench_on_standin(tmp_path, monkeypatch, capsys, temp, other, tempco):
         assert got[name] == pytest.approx(want[name], rel=1e-4), name
     for name in ("kvco_mhz_per_v", "push_mhz_per_v"):
         assert got[name] == pytest.approx(want[name], rel=2e-3), name
+    # f is linear in VI: every 0.1 V interval has the same gain
+    assert got["gain_end_ratio_min"] == pytest.approx(1.0, abs=2e-3)
     assert got["overlap_min_pct"] == pytest.approx(want["overlap_min_pct"], abs=0.01)
     assert got["kp_ratio"] == pytest.approx(want["kp_ratio"], abs=1e-3)
     assert got["band_drift_pct"] == pytest.approx(want["band_drift_pct"], abs=0.02)
@@ -326,6 +475,16 @@ def test_bench_on_standin(tmp_path, monkeypatch, capsys, temp, other, tempco):
         assert got[name] == pytest.approx(want[name], abs=1e-3), name
     for name in ("code_steps_down", "band_800", "band_hold_misses"):
         assert got[name] == want[name], name
+
+    # the supply push starts from the level's state scaled with the supply
+    def ic_of(path, node):
+        return float(re.search(r"v\(%s\)=(\S+)" % re.escape(node), path.read_text()).group(1))
+    b800 = int(want["band_800"])
+    nominal = run / ("gain800_l%d.sp" % (b800 // 16))
+    for vdd in (1.71, 1.89):
+        pushed = run / ("gain800_l%d_vdd%g.sp" % (b800 // 16, vdd))
+        for node in ("s1p", "s1n"):
+            assert ic_of(pushed, node) == pytest.approx(ic_of(nominal, node) * vdd / 1.8, abs=2e-6)
 
     # the table for the plot
     rows = [line.split() for line in open(run / "tuning.csv")]
@@ -337,3 +496,22 @@ def test_bench_stops_without_oscillation(tmp_path, monkeypatch, capsys):
     with pytest.raises(vco.BenchError, match="no oscillation"):
         run_standin(tmp_path, monkeypatch, -40.0, 1.2e-3, f0=0)
     assert " = " not in capsys.readouterr().out
+
+
+def test_ngspice_keeps_its_error_stream_apart(tmp_path, monkeypatch):
+    # a stand-in ngspice that writes a note to its error stream while half an
+    # echoed line waits in its output buffer
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nprintf 'state 0 s1p 0.8'\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+                    "printf '5\\nsettle 0 period 1e-9\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", "%s:%s" % (fake.parent, os.environ["PATH"]))
+    bench = vco.Bench.__new__(vco.Bench)
+    bench.dir, bench.runs, bench.seconds = str(tmp_path), 0, 0.0
+    seen = []
+    text, rc, log = bench.ngspice("fake", "* deck\n.end\n", seen.append)
+    assert rc == 0 and bench.runs == 1
+    assert seen == ["state 0 s1p 0.85\n", "settle 0 period 1e-9\n"]
+    assert text == seen + ["Note: Starting dynamic gmin stepping\n"]
+    assert open(log).read() == "".join(text)

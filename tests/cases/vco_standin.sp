@@ -1,6 +1,7 @@
 * vco bench stand-ins: a ring whose frequency follows a known formula
 *   f = F0 * RATIO^code * (DROP above code 31) * (1 + 0.3 VI + 0.2 VP)
 *       * (1 - TEMPCO (T - 25)) * VDD/1.8 * IBAND/9.5 uA
+* the plates and bias nodes of the settled start as resistors to VSS,
 * a band reference of 9.5 uA * (1 - IBTC (T - 25)), loads that draw nothing
 * from the ring, and a resistor standing for the kit's NMOS
 .param f0=300e6 ratio=1.03 drop=0.9 tempco=1.2e-3 ibtc=0.5e-3
@@ -20,6 +21,28 @@ R7 S4P VSS 1meg
 R8 S4N VSS 1meg
 * IBAND: 100 kOhm, 0.95 V at 9.5 uA
 Rib IBAND VSS 100k
+* the nodes that the bench's settled start reads, held at VSS so that they
+* draw nothing from VDD
+RPL VPL VSS 100k
+RA1P KA1P VPL 150k
+RA1N KA1N VPL 150k
+RA2P KA2P VPL 150k
+RA2N KA2N VPL 150k
+RA3P KA3P VPL 150k
+RA3N KA3N VPL 150k
+RA4P KA4P VPL 150k
+RA4N KA4N VPL 150k
+RB1P KB1P VPL 150k
+RB1N KB1N VPL 150k
+RB2P KB2P VPL 150k
+RB2N KB2N VPL 150k
+RB3P KB3P VPL 150k
+RB3N KB3N VPL 150k
+RB4P KB4P VPL 150k
+RB4N KB4N VPL 150k
+RBP VBP VSS 1meg
+RBN VBN VSS 1meg
+RTU VTUNE VSS 1meg
 * 1 mA from a 1.8 V supply
 Rload VDD VSS 1.8k
 .ends ring

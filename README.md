@@ -107,12 +107,34 @@ targets (negative when missed). A band that reaches its target nowhere within
 keep rule's own shortfall in VI. A run at −40 °C checks 125 °C and the other way
 round, and a run at another temperature checks the farther end.
 
-Each table point is one period, measured from the second rising crossing of S1P
-after the kick that starts the ring. The ring has not settled by then, and reads
-up to 5 % fast in bands 32 … 39 at tt 25 °C (notes: vco-bench-cost). A table
-measured from settled periods would take about 2.5 times as long and does not
-fit a run's share of the CI budget, so it stands in the pending list
-(`vco-settled-periods`).
+Every point starts from a settled state of its band's level (B5 B4: codes 0 …
+15, 16 … 31, 32 … 47 and 48 … 63). At each temperature that a run simulates, a
+settling run takes each level's eighth code for 20 ns from the kick at VI = VP
+= 0.85 V and reads the ring nodes, the plates of the switched capacitors and
+VPL at a rising crossing of S1P. Every point of that level starts from them by
+`.ic`, with the bias nodes at the point's own operating point. A table point is
+the first period after that start, to the next rising crossing of S1P, and the
+800 MHz point's gains take the first two. Against 300 ns runs the table reads
+within 0.27 % at tt 25 °C, 0.52 % at ss 125 °C and 0.41 % at ff −40 °C (slow
+there) in bands 8, 24, 40 and 56, where the first period after the kick read
+up to 3.7 % fast. The rest is VBP's recovery from the restart. The stage
+rails start at their operating-point values and pull VBP by about 2 mV as
+they settle, and VBP and VBN start off their running values by up to 2 and
+3 mV. The item therefore stays in the pending list (`vco-settled-periods`),
+and notes/vco-settled-start lists the starts tried. The six points' figures in
+the table above were read from the kick, and the settled start moves several
+of them (f_low by up to −4.2 %, the least overlap at ss 125 °C to 49.7 %, the
+band hold misses there to 1, the falling code steps at ff 125 °C to 2; the
+note lists them).
+
+On the lowest and highest code of each level (0, 15, 16, 31, 32, 47, 48 and
+63) and on the 800 MHz band, the bench also runs VI = VP from 0.45 to 1.25 V in
+0.1 V steps at the run's own temperature. For each band it prints the gain of
+the first and of the last step against the band's largest step gain, and the
+least of these ratios over the bands as gain_end_ratio_min, with its band and
+end. It gates nothing yet. Over the six points it came to −0.010 … 0.361,
+least at ff −40 °C at the bottom of band 16, where the frequency falls over
+the first step, and 0.097 at tt −40 °C (vco, six points, settled start).
 
 ### Lock
 
@@ -159,7 +181,7 @@ and the logic bench with its fault 2.
 | lock | tt (two-run form); ss and ff refuse at once | 14.6 min | about 15 core-min | lock, tt, on a machine loaded to about 7 of 8 cores |
 | pump | tt, ss, ff, 10 seeds at tt | 3.5 … 4.2 min a corner, 2.6 … 3.2 min a seed | about 40 core-min | pump, each corner and `--samples 10` (seeds three at a time) |
 | phases | tt, ss, ff, 10 seeds at tt | 0.9 … 1.1 min | about 13 core-min | phases, each corner and `--samples 10` |
-| vco | tt, ss, ff at −40 and 125 °C | 3.0 … 4.7 min | about 22 core-min | vco, six points (two runs at once) |
+| vco | tt, ss, ff at −40 and 125 °C | 4.2 … 11.1 min, against 5.2 … 9.6 min for the bench read from the kick, run beside it (3.0 … 4.7 min on a quieter host) | about 43 core-min on that host | vco, six points (two runs at once and the bench read from the kick as a third, host loaded to about 3 of 8 cores; notes: vco-settled-start) |
 | logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 
 `make check` runs at most four benches at once, since eight runs on eight cores
