@@ -62,7 +62,7 @@ F14 is answered by the files' style and is not a row.
 | finding | test or run | status | run that shows it |
 |---|---|---|---|
 | H2 — the plates' hold node collapses in level 1 | VPL from a native source follower with an IBAND unit as its idle load (`spice/ring.sp`); design bench ring_band_tb: 300 ns from the vco bench's kick with the top-level loads, frequency 20 ns in and settled, the plates' extremes and VPL over the last 35 ns | met at tt: VPL 0.773 V in level 0 (band 8) and 0.804 V in level 1 (band 24), the floating CB plates of level 1 at +0.093 V and above, no plate below −0.09 V, the frequency over the last 40 ns unchanged in both (notes: ring-vpl-hold) | `signoff sim benches/blocks.toml ring_band_tb --corner tt --at band=8,24 --at vi=0.45 --at iband=9.513 -j 2` |
-| H1 — the ring too slow to survive drawing | the vco bench's f_high at ss 125 °C against 1.25 GHz | first attempt, not on main: 1.38 GHz at ss 125 °C with 335 MHz at ff −40 °C (settled scratch runs), held back by the overlap that the bench's first-period reading gives at ss 125 °C, the ring gain at ss and the ring's power; pending `range-high-margin` (notes: ring-speed-for-drawing) | scratch runs of the attempt's ring; its vco runs in the note |
-| H12 — the bottom of VI dead at ff −40 °C | the gain at the ends of VI's range against its peak, VI = VP in 0.1 V steps | 0.018 at the bottom of band 31 at ff −40 °C on main's ring; 0.82 and 0.72 with twice the pair's degeneration on the attempt's ring; pending `tuning-window` (notes: ring-tuning-window) | scratch runs, settled frequency |
+| H1 — the ring too slow to survive drawing | the vco bench's f_high at ss 125 °C against 1.25 GHz, with f_low at ff −40 °C, overlap, code steps, K at 800 MHz, ring power and the latched-state run on the same ring | two attempts, neither on main: the first reached 1.38 GHz but fell on K at ss and power; the second gives 1434 MHz at ss 125 °C, 363 MHz at ff −40 °C, 4.14 mW at tt and K 248 … 533 MHz/V, but its code falls at the level boundaries by up to 22 % at ff −40 °C, since the ring compresses at ss 125 °C; main's ring stays at 980 MHz; pending `range-high-margin` (notes: ring-speed-for-drawing) | settled scratch runs of each attempt's ring (schematic), listed in the note |
+| H12 — the bottom of VI dead at ff −40 °C | the gain at the ends of VI's range against its peak, VI = VP in 0.1 V steps; the vco bench prints the least ratio at every point (gain_end_ratio_min) | main's ring: −0.010 at ff −40 °C (band 16), 0.097 at tt −40 °C; two attempts, neither on main: twice the degeneration gave 0.82 / 0.72 in band 31 at ff −40 °C, and with twins twice as strong the least is 0.199 (band 63, top of VI, ff −40 °C); pending `tuning-window` (notes: ring-tuning-window) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 3`; settled scratch runs of the attempts (schematic) |
 | H4 — the band table read before the ring settles | every vco point starts from a settled state of its level (ring nodes, plates and VPL from a 20 ns settling run of the level's eighth code), the bias nodes from the point's own operating point; the table's first period against 300 ns runs in bands 8, 24, 40, 56 at both ends of VI | within 0.27 % at tt 25 °C, 0.52 % at ss 125 °C and 0.41 % at ff −40 °C against 0.1 % (first period after the kick: up to 3.7 % fast); the rest is VBP's recovery from the restart; a start from two settled points a level gave 0.14 % at ss 125 °C and was not kept; pending `vco-settled-periods` (notes: vco-settled-start) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 3` and 300 ns runs of its decks (schematic) |
 | H3 — the remaining band drift is structural | none before the specification is built (seven attempts) | pending `ring-drift` and `kokloop:spec:band_hold` | vco bench, six points |

@@ -57,6 +57,26 @@ ring_latch_tb --corner tt,ss,ff`. Divider: `signoff sim benches/blocks.toml
 div_tb --corner ff`. The whole table at every corner and temperature is the
 vco bench's (README).
 
+The attempt's devices, against spice/ring.sp on main (W, L in µm; m is the
+kit device's multiplier):
+
+| device | main | attempt |
+|---|---|---|
+| XPMP, XPMN / XNMP, XNMN | 8 / 4 | 16 / 8 |
+| XPLP, XPLN / XNLP, XNLN | 4.8 / 2.4 | 9.6 / 4.8 |
+| XPH (header) | 128 | 128, m = 2 |
+| XNF (footer) | 32 | 64 |
+| XPPC (VINC copy) | 8 | 12 |
+| XNVD (VINC diode) | m = 4 | m = 2 |
+| XLT0 … XLT3 (VINC twins) | m = 1, 2, 4, 8 | m = 3, 6, 12, 24 |
+| XLFX / XLTX (level 3) | m = 25 / 25 | m = 17 / 51 |
+| XNTD (VTUNE diode) | m = 3 | m = 2 |
+| XRT | l = 9.2 (68 kΩ) | l = 18.4 (136 kΩ) |
+| CA / CB (side) | 3.15 / 4.61 | 4.85 / 7.6 |
+| CA switch / CB switches | 2 / 3 | 3.3 / 5 |
+
+The VPL follower is the one on main.
+
 **Status: first attempt, not on main.** The vco bench ran this ring at all
 six points (`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at
 temp=-40,125 -j 4`, schematic, the bench as it reads the first period after
@@ -79,3 +99,107 @@ trim rule TRIM = 51·300/K would ask for 125 … 159 against its ceiling of
 Next: VTUNE twins twice as strong (a wider VI span raises K and the
 overlaps), the stage at about 1.8 times rather than 2, and the vco bench's
 settled start.
+
+## Second attempt (not on main)
+
+The attempt's ring and the scratch scripts named below are kept outside the
+repository; the tables are their record.
+
+**What changed.** The stage stays at twice its width on main. A stage of
+1.8 times cut the ring's power at a given frequency by only 3.5 % (5.74
+against 5.95 µW/MHz in level 1 at tt 25 °C) and lowered band 63 at ss 125 °C
+from 1420 to 1373 MHz, and it made level 0 slower at ss, so that band 16
+started above the top of band 15 there. The power is taken from CA instead.
+At tt 25 °C the band nearest 800 MHz lies in level 1, where CA sets about a
+third of the ring's power (each femtofarad of CA costs about 0.042 µW/MHz
+against 3.9 µW/MHz for the stage and its loads, from level 1 and level 2 runs).
+CA is therefore 27 fF instead of 49 fF, CB 126 fF instead of 120 fF so that
+level 0 stays where it was, and level 1 runs 6 IBAND units below level 0 so
+that band 16 still starts under the top of band 15 at ss 125 °C. The VTUNE
+diode is one unit instead of two (notes: ring-tuning-window).
+
+| device | first attempt | second attempt |
+|---|---|---|
+| XNTD (VTUNE diode) | m = 2 | one unit |
+| XLF4C (levels 0 and 2, IBAND) | m = 4 | m = 6 |
+| XLF4P, XSW4P (levels 1 and 3, VTAIL) | m = 4 | removed |
+| XLF5C (levels 0 and 1, IBAND) | m = 7 | m = 5 |
+| XLFX / XLTX (level 3) | m = 17 / 51 | m = 18 / 54 |
+| CA side / its switch | 4.85 (49 fF) / 3.3 | 3.6 (27 fF) / 2 |
+| CB side | 7.6 (120 fF) | 7.8 (126 fF) |
+
+**Band edges.** Settled scratch runs, schematic, MHz at VI = VP = 0.45 and
+1.25 V. The ss 125 °C table holds all 64 bands. The ff −40 °C and tt 25 °C
+rows come from runs of bands 0, 7, 8, 15, 16, 31, 32, 47, 48 and 63.
+
+| band | ss 125 °C | ff −40 °C | tt 25 °C |
+|---|---|---|---|
+| 0 | 336 … 455 | 363 … 707 | 351 … 562 |
+| 15 | 516 … 589 | 724 … 1059 | 623 … 767 |
+| 16 | 572 … 803 | 564 … 1177 | 571 … 960 |
+| 31 | 911 … 1025 | 1206 … 1762 | 1071 … 1310 |
+| 32 | 913 … 1144 | 979 … 1659 | 945 … 1363 |
+| 47 | 1253 … 1370 | 1691 … 2278 | 1477 … 1726 |
+| 48 | 1267 … 1383 | 1722 … 2309 | 1499 … 1746 |
+| 63 | 1355 … 1434 | 2057 … 2429 | 1662 … 1824 |
+
+The least overlap and the code steps that fall, at every point (IREF_B as
+the vco bench's bias runs give it: 9.2296 µA at ss 125 °C, 12.1015 µA at ss
+−40 °C, 9.0511 µA at ff −40 °C, 6.5264 µA at ff 125 °C, 9.513 µA at tt
+25 °C, 10.5415 µA at tt −40 °C, 7.835 µA at tt 125 °C):
+
+| point | pairs run | least overlap | steps down (VI = 0.45 V / 1.25 V) |
+|---|---|---|---|
+| ss 125 °C | all 63 | 23.0 % (15/16) | none |
+| ss −40 °C | 7/8, 15/16, 31/32, 47/48 | 85.6 % (15/16) | 31 → 32 (−4.3 % / +9.0 %) |
+| tt 25 °C | as ss −40 °C | 92.2 % (47/48) | 15 → 16 (−8.4 % / +25.2 %), 31 → 32 (−11.8 % / +4.0 %) |
+| tt −40 °C | as ss −40 °C | 94.3 % (7/8) | 15 → 16 (−12.0 % / +22.5 %), 31 → 32 (−13.3 % / +1.3 %) |
+| tt 125 °C | as ss −40 °C | 90.5 % (47/48) | 15 → 16 (−5.2 % / +26.0 %), 31 → 32 (−10.0 % / +5.5 %) |
+| ff −40 °C | as ss −40 °C | 81.4 % (31/32) | 15 → 16 (−22.1 % / +11.1 %), 31 → 32 (−18.9 % / −5.9 %) |
+| ff 125 °C | as ss −40 °C | 92.2 % (47/48) | 15 → 16 (−18.2 % / +15.7 %), 31 → 32 (−17.5 % / +1.1 %) |
+
+f_high at ss 125 °C is 1434 MHz (band 63, at least 1250 MHz), and f_low at
+ff −40 °C 363 MHz (band 0, at most 380 MHz).
+
+**Why the code still falls.** Within level 0 band 15 runs 1.53 times band 0
+at ss 125 °C but 1.99 times at ff −40 °C (VI = 0.45 V), although a VINC
+unit is 2.79 IBAND units at both points (operating point, 8.57 against
+3.08 µA and 8.42 against 3.02 µA). The difference is the ring's own
+compression, which is deepest at ss 125 °C, so every current ratio buys
+less frequency there. Band 16 over band 0 is 1.70 at ss 125 °C and 1.55 at
+ff −40 °C (level 1 runs fewer units than level 0, and that costs more at
+ff). Band 16 over band 15 at the bottom of VI is therefore 1.11 at ss and
+0.78 at ff, a factor of 1.42, while band 15 spans only 1.14 over VI at ss
+125 °C. No capacitor step keeps band 16 above band 15 at ff and under its
+top at ss. Wider VI spans do not close the gap, because at ss 125 °C the
+extra current buys little frequency in these bands. The next attempt must
+keep the tops of levels 0 and 1 out of compression at ss 125 °C (smaller
+capacitors with smaller level currents, or a fifth capacitor level), or the
+band search must accept a step down at the level boundaries.
+
+**Power, gain and latch.** At tt 25 °C the ring draws 4.14 mW at 800 MHz
+(band 16, VI between 0.80 and 0.85 V), against 4.9 mW in the first attempt's
+band 18. The gain at 800 MHz and the end ratios are in notes:
+ring-tuning-window. The ring leaves the common-mode
+latched state in 0.55, 0.73 and 0.41 ns at tt 25 °C, ss 125 °C and ff
+−40 °C (band 63, VI 0.85 V, ring_latch_tb with the bias block).
+
+**Run.** Scratch runs in build/scratch/s2, schematic. A variant of the
+ring is a copy of spice/ring.sp with the other cells beside it, and a point
+list runs in four ngspice runs through signoff:
+
+    python3 build/scratch/s2/gen.py JOB VARIANT "63:1.25,18:0.8,..." --settle 20 --periods 8
+    build/scratch/s2/run.sh JOB ss 9.2296 125 4
+
+run.sh calls `signoff sim build/scratch/s2/JOB_ss125.toml pts --corner ss
+--at ib=9.2296 --at grp=0,1,2,3 --at temp=125 -j 4`. Each point starts with
+every ring node at VDD/2 but S1P and S1N (0.3 V either side), so that the
+plates start at their hold, and is measured over 8 periods after 20 ns
+with the step at 1/60 of the period. On the first attempt's ring at ss
+125 °C, band 32 read 0.04 % under its frequency at 280 ns when started so,
+and 0.26 % over it when started from the vco bench's kick, both 20 ns in. ana.py gives the band edges, overlaps and steps,
+ends.py the gain, power and end ratios (jobs tab7, st1_* and st2_*). The
+ss 125 °C table (tab7) ran with the removed XSW4P still in place, which
+moved band 18 by 0.05 %. The
+latched-state runs are `signoff sim build/scratch/s2/latch8.toml
+ring_latch_tb --corner tt,ss,ff -j 3`. The vco bench has not run this ring.
