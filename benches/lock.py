@@ -20,7 +20,9 @@ W_WARM = 100e-9        # the window of the warm run's VI0
 CHECK_CYCLES = 10
 T_RSTB = 2e-9          # the divider's reset is released here
 T_PRE = 30e-9          # the run that finds the divider's first edge
-T_BIAS = 1.2e-6        # bias and pumps settle alone for 60 reference periods
+T_RAMP = 1e-6         # the bias and pumps' supplies rise from zero over this
+T_BIAS = 3.4e-6        # bias and pumps power up alone for 170 reference periods
+RAIL_MARGIN = 0.3      # a node this far outside the rails voids a run
 T_WHOLE = 3e-6         # the whole transistor loop, from a 1 ns start
 T_SETTLE = 3e-6        # the settling run
 STEP_SETTLE = 400e-12  # 50 steps a reference period, behavioural ring
@@ -98,10 +100,18 @@ IBAND_LOAD = ("VBAND iref_b nband 0\n"
 
 
 def bias_presettle(loop, code, trim, vlock, ref_td):
-    """The bias and both pumps alone, enabled with the detector's idle state
-    on their switches and VI, VP held at VI0, for a whole number of reference
-    periods. Returns .ic lines of their inner nodes, named as in the loop."""
+    """The bias and both pumps alone, powered up from zero as at start-up
+    (supplies ramped, every node at 0 V, PD low), enabled with the detector's
+    idle state on their switches and VI, VP held at VI0, for a whole number
+    of reference periods. Returns .ic lines of their inner nodes, named as
+    in the loop, and fails if any lies outside the rails."""
     vdd = loop.vdd
+    sources = loop.sources(code, trim, 0.0, T_RSTB, ref_td)
+    for supply in ("bias", "cp"):
+        sources, n = re.subn(r"(?m)^VS_%s vdd_%s 0 \S+$" % (supply.upper(), supply),
+                             "VS_%s vdd_%s 0 pwl(0 0 %.6e %g)" % (supply.upper(), supply, T_RAMP, vdd), sources)
+        if n != 1:
+            raise BenchError("the loop's sources hold no supply VS_%s" % supply.upper())
     deck = """* kokloop lock bench: bias and pumps settle before the loop starts
 %s
 .option method=trap %s
@@ -119,18 +129,34 @@ VVI vi 0 %g
 VVP vp 0 %g
 xk ref pd pre0 pre1 pre2 en ti0 ti1 ti2 ti3 ti4 ti5 ti6 tp0 tp1 tp2 tp3 tp4 tp5 tp6
 + vi vp up upb dn dnb vdd_cp vdd_bias iref_b 0 kk
-.tran 100p %g 0 100p
+.tran 100p %g 0 100p uic
 .control
 run
 wrnodev bias.ic
 .endc
 .end
 """ % (loop.includes(top=False), "" if loop.swap else "klu", loop.instances(("xbias", "xcpi", "xcpp")), IBAND_LOAD,
-       loop.sources(code, trim, 0.0, T_RSTB, ref_td), vdd, vdd, vlock, vlock, T_BIAS)
-    say("lock: bias and pumps settle alone, %.0f reference periods" % (T_BIAS / TREF))
+       sources, vdd, vdd, vlock, vlock, T_BIAS)
+    say("lock: bias and pumps power up alone, %.0f reference periods" % (T_BIAS / TREF))
     loop.ngspice("lock_bias", deck)
-    return ic_lines(os.path.join(loop.dir, "bias.ic"),
-                    lambda n: n.startswith("xk.") and n not in ("xk.vi", "xk.vp"))
+    path = os.path.join(loop.dir, "bias.ic")
+    outside = rail_violations(path, vdd, RAIL_MARGIN)
+    if outside:
+        raise BenchError("the bias and pumps end their power-up with %d nodes outside the rails, first %s at %.3f V"
+                         % (len(outside), outside[0][0], outside[0][1]))
+    return ic_lines(path, lambda n: n.startswith("xk.") and n not in ("xk.vi", "xk.vp"))
+
+
+def rail_violations(path, vdd, margin):
+    """Nodes of a wrnodev file more than margin below 0 V or above vdd."""
+    out = []
+    for line in open(path):
+        m = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if m:
+            v = float(m.group(2))
+            if not (-margin <= v <= vdd + margin):
+                out.append((m.group(1), v))
+    return out
 
 
 def first_edge(loop, code, trim, vi, vp, ics):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lock import (FOLLOW, HOLD, LIMIT, MeasureError, BenchError, follow_error, ic_lines, mean_power,
+from lock import (FOLLOW, HOLD, LIMIT, MeasureError, BenchError, follow_error, ic_lines, mean_power, rail_violations,
                   quadratic_start, settled_figure)
 
 PS = 1e-12
@@ -126,3 +126,17 @@ def test_ic_lines_with_nothing_kept_fails(tmp_path):
     path.write_text(".ic v(vdd) = 1.8\n")
     with pytest.raises(BenchError):
         ic_lines(str(path), lambda n: n != "vdd")
+
+
+# --------------------------------------------------------- rail_violations
+def test_rail_violations_lists_nodes_outside_the_rails(tmp_path):
+    path = tmp_path / "bias.ic"
+    path.write_text(".ic v(xk.xbias.x2) = 1.8\n.ic v(xk.xbias.tb2) = -625\n.ic v(xk.xbias.g5) = -0.09\n"
+                    ".ic v(xk.xbias.top) = 2.2\n")
+    assert rail_violations(str(path), 1.8, 0.3) == [("xk.xbias.tb2", -625.0), ("xk.xbias.top", 2.2)]
+
+
+def test_rail_violations_of_a_clean_state_is_empty(tmp_path):
+    path = tmp_path / "bias.ic"
+    path.write_text(".ic v(a) = 0\n.ic v(b) = 2.1\n.ic v(c) = -0.3\n")
+    assert rail_violations(str(path), 1.8, 0.3) == []

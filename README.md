@@ -64,7 +64,7 @@ below); the whole transistor loop runs with `make lock`.
 | static_phase_error (pump) | ≤ 150 ps | 46.5 ps at the worst corner (ff, TRIM 28); 12.6 ps at tt, 30.9 ps at ss | pump, each corner |
 | static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 350.0 ps** (seed 2; ten seeds 48.8 … 350.0 ps, 5 over), pending | pump, tt, 10 seeds |
 | spur (pump) | ≤ −32 dBc | −59.3 dBc at the worst corner (ss); −61.2 dBc at tt, −70.8 dBc at ff; the band reference's ripple at the ring's IBAND pin (0.005 … 0.016 % peak to peak) is counted through the ring's gain to it | pump, each corner |
-| lock_typical (lock) | ≤ 100 ps | 20.3 ps, the worst over the last 64 of 150 cycles of the settling run, within 100 ps from cycle 39 (start 1000.9 ps at the fit's 800 MHz point, VI −0.13 mV/µs over the last 64); the ten-cycle transistor run went 199 … −175 ps with every divider period at 16 ring periods, and ended 243 ps from the fitted deck (pending `lock-check-follow`) | lock, tt (two-run form), 2026-12-24 |
+| lock_typical (lock) | ≤ 100 ps | 27.2 ps, the worst over the last 64 of 150 cycles of the settling run, within 100 ps from cycle 48 (start 1000.9 ps at the fit's 800 MHz point, VI −0.18 mV/µs over the last 64, bias and pumps powered up from zero); the ten-cycle transistor run went 199 … −191 ps with every divider period at 16 ring periods, and ended 175 ps from the fitted deck (pending `lock-check-follow`) | lock, tt (two-run form), 2026-12-24 |
 | lock, whole transistor loop | ≤ 100 ps | 80.1 ps over the 64 cycles held from cycle 12, from a 1000.2 ps start, on the ring before its band reference and judged over the first window that held; not run again on today's ring or judging (pending `lock-whole-rerun`) | `make lock` (`signoff sim benches/lock_whole.toml lock --corner tt`) |
 | power (lock) | ≤ 13.5 mW | 8.88 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 2.19, buffers 4.71, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.30, filter 0.20, bias 0.38 mW | lock, tt, 2026-12-24 |
 | lock_corners (lock) | ≤ 100 ps | met at tt (the same run); ss and ff not run in CI yet, pending | lock, tt |
@@ -146,6 +146,10 @@ on transistors around an oscillator and divider fitted to the corner's own ring,
 for 150 reference cycles from a 1 ns start, and is judged over its last 64
 cycles. The bench prints the cycle from which every later error stayed within
 100 ps, and fails when fewer than 64 cycles follow it.
+
+Before the settling run the bias block and both pumps power up alone for
+3.4 µs, from every node at 0 V with their supplies ramped over 1 µs and PD low.
+The bench fails if that run ends with a node more than 0.3 V outside the rails.
 
 The fit comes from one warm run of the ring with its loads, which steps VI and
 VP by ±40 mV about the band's 800 MHz point and reads each step once VTUNE has
