@@ -18,7 +18,9 @@ bias_tb -- design bench of the bias generator (schematic)
 * turning on), vpre0_v, vpre3_v, vpre7_v (C1 settled), vr_v, power_uw (the block's
 * supply power less VDD times the three output currents), iref_i_40m_ua (fref = 40 MHz),
 * settle_pu_us (power-up: VDD ramped 0 -> vdd in 0.2 us with PD low; IREF_I, IREF_P
-* within 1 % and VPRE within 5 mV, from the start of the ramp), iref_i_pu_ua,
+* within 1 % and VPRE within 5 mV, from the start of the ramp; every node
+* starts at zero), iref_i_pu_ua, rail_pu_v (the largest excursion of an inner
+* node beyond VSS or the ramped VDD in that run; over 0.3 V fails the run),
 * iref_b_ua and ripple_b_pct (IREF_B's mean and peak-to-peak over its mean,
 * 2.8...3.0 us), settle_b_us (IREF_B within 1 % of its mean, from PD falling).
 
@@ -145,11 +147,13 @@ meas tran iim avg ii from=2.6u to=2.8u
 let iref_i_40m_ua = iim*1e6
 echo "iref_i_40m_ua = $&iref_i_40m_ua"
 * power-up: VDD ramps 0 -> vdd from 50 to 250 ns with PD low; settling from 50 ns
+* Start it with every node at zero (uic), not from an operating point, which
+* can put a switched-capacitor node far outside the rails.
 alterparam fref = 50e6
 alterparam pre = 3
 alterparam pu = 1
 reset
-tran 0.2n 3u 0 0.2n
+tran 0.2n 3u 0 0.2n uic
 let ii = i(vmi)
 let ip = i(vmp)
 unlet iim ipm vpm
@@ -168,5 +172,54 @@ let settle_pu_us = (ts - 50e-9)*1e6
 let iref_i_pu_ua = iim*1e6
 echo "settle_pu_us = $&settle_pu_us"
 echo "iref_i_pu_ua = $&iref_i_pu_ua"
+* every inner node within 0.3 V of VSS and the ramped VDD
+let rail_pu_v = 0
+foreach n fb g1 g2 g2a g3 g5 g7 g7a g7b ltop m01 m23
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n m45 m67 ma mb n0m n1m n2m na nb nda ndb ndi
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n ndp ne nf1 nf3 nf4 npt nq nr0 ns nsb nz2 nzb
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n nzi nzp p0b p1b p2b pdb ph1 ph1b ph2 ph2b q1 q2
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n rb rr sa1 sa2 sb1 sb2 si1 si2 sp1 sp2 t0 t1
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n t2 t3 t4 t5 t6 t7 tb tb2 ti tp vr vt
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+foreach n x x2 y y2
+  let lo = -vecmin(v(xdut.$n))
+  let hi = vecmax(v(xdut.$n) - v(vdd))
+  let rail_pu_v = (rail_pu_v gt lo)*rail_pu_v + (rail_pu_v le lo)*lo
+  let rail_pu_v = (rail_pu_v gt hi)*rail_pu_v + (rail_pu_v le hi)*hi
+end
+echo "rail_pu_v = $&rail_pu_v"
+if rail_pu_v gt 0.3
+  echo "ERROR: a bias node lies $&rail_pu_v V beyond the rails in the power-up run"
+  quit 1
+end
 .endc
 .end

@@ -5,6 +5,10 @@ import re
 import subprocess
 import time
 
+import numpy as np
+
+from measure import MeasureError, read_raw
+
 ROOT = os.getcwd()
 FREF = 50e6
 NDIV = 16
@@ -47,6 +51,148 @@ def env(name, default=None):
     if v is None:
         raise BenchError("environment variable %s is not set: run under signoff" % name)
     return v
+
+
+# Bias-only runs start as a power-up does: every node at zero (uic), VDD
+# ramped from zero with PD low, REF running from the end of the ramp. A start
+# from the operating point can land on an unphysical state of the switched
+# capacitors under mismatch. The run stops once IREF_B's mean over
+# BIAS_WINDOW reference cycles has moved less than BIAS_TOL from one window
+# to the next BIAS_CALM times in a row. A larger step pulled a node of the
+# clock generator's stacks beyond the rails at ss (notes: ci-cost-bias-runs).
+BIAS_RAMP = 0.2e-6
+BIAS_FIRST = 1.2e-6
+BIAS_WINDOW = 10
+BIAS_TOL = 2e-4
+BIAS_CALM = 2
+BIAS_TSTOP = 4.4e-6
+BIAS_TMAX = 0.5e-9
+BIAS_RELTOL = 1e-3
+RAIL_MARGIN = 0.3
+IBAND_RANGE = (1e-6, 30e-6)
+
+
+def bias_deck(includes, vdd, master, raw, phase=0.0, tmax=BIAS_TMAX, reltol=BIAS_RELTOL):
+    """The bias alone from power-up, its IREF_B into a copy of the ring's
+    IBAND diode and the pumps' references into the pump's reference units.
+    REF rises at T/2 + kT; the run is checked, and ends, at kT + phase."""
+    tref = 1.0 / FREF
+    first_edge = tref / 2 + math.ceil(BIAS_RAMP / tref) * tref
+    first = math.ceil((BIAS_FIRST - phase) / tref) * tref + phase
+    return """* bias block alone from power-up
+%(includes)s
+.option method=trap reltol=%(reltol)g
+
+* supply ramp and reference
+VS_BIAS vdd_bias 0 pwl(0 0 %(ramp).6e %(vdd)g)
+VPD pd 0 0
+VPRE0 pre0 0 0
+VPRE1 pre1 0 0
+VPRE2 pre2 0 0
+VREF refsrc 0 pulse(0 %(vdd)g %(edge).6e 100p 100p %(high).6e %(tref).6e)
+RREF refsrc ref 50
+
+xbias ref pd pre0 pre1 pre2 iref_i iref_p iref_b vpre vdd_bias 0 %(master)s
+* the ring's IBAND diode, three units W 0.84 L 2
+VMB iref_b nb 0
+XDB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the pumps' reference units
+XDI iref_i iref_i 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP iref_p iref_p 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+set num_threads=1
+set filetype=binary
+let tc = %(first).9e
+let window = %(window).9e
+let calm = 0
+let prev = 0
+stop when time > $&tc
+tran %(tstep)g %(tstop).6e 0 %(tmax)g uic
+
+* Stop once IREF_B's window mean holds still, else run on by a window.
+while calm < %(calm)d
+  let ta = tc - window
+  let ibw = -1
+  meas tran ibw avg i(vmb) from=$&ta to=$&tc
+  if ibw le 0
+    echo "ERROR: IREF_B not measured before $&tc s"
+    quit 1
+  end
+  let us = tc*1e6
+  echo "bias: IREF_B $&ibw A over the window to $&us us"
+  let d = abs(ibw - prev)/ibw
+  if d lt %(tol)g
+    let calm = calm + 1
+  else
+    let calm = 0
+  end
+  let prev = ibw
+  if calm lt %(calm)d
+    let tc = tc + window
+    if tc gt %(tstop).6e
+      echo "ERROR: IREF_B has not settled by %(tstop_us)g us"
+      quit 1
+    end
+    delete all
+    stop when time > $&tc
+    resume
+  end
+end
+write %(raw)s
+echo "iband = $&ibw"
+echo "bias_end = $&tc"
+.endc
+.end
+""" % {"includes": includes, "ramp": BIAS_RAMP, "vdd": vdd, "edge": first_edge, "high": tref / 2 - 100e-12,
+       "tref": tref, "master": master, "first": first, "window": BIAS_WINDOW * tref, "calm": BIAS_CALM,
+       "tstep": 20e-12, "tstop": BIAS_TSTOP, "tstop_us": BIAS_TSTOP * 1e6, "tmax": tmax, "tol": BIAS_TOL,
+       "raw": raw, "reltol": reltol}
+
+
+def paused(text):
+    """ngspice's output without the notes of a planned stop (stop when),
+    which read as an interrupted simulation."""
+    return re.sub(r"(?m)^doAnalyses: pause requested\s*\n(tran )?simulation interrupted$", "", text)
+
+
+def rail_excursion(w, vdd_node="v(vdd_bias)"):
+    """Largest excursion of any node beyond VSS or the ramped VDD, in V, and
+    the node."""
+    top = w[vdd_node]
+    worst, where = 0.0, None
+    for name, y in w.items():
+        if not name.startswith("v("):
+            continue
+        over = max(float(np.max(y - top)), float(np.max(-y)))
+        if over > worst:
+            worst, where = over, name
+    return worst, where
+
+
+def bias_run(folder, vdd, name, includes, master, ngspice, phase=0.0):
+    """Run a bias-only deck in folder by ngspice(name, deck), which returns
+    its output; IREF_B, the time the run ended and its waveforms. A node
+    beyond the rails fails the run."""
+    raw = os.path.join(folder, name + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    text = ngspice(name, bias_deck(includes, vdd, master, raw, phase))
+    value = Loop.figure(text, "iband")
+    end = Loop.figure(text, "bias_end")
+    try:
+        w = read_raw(raw)
+    except MeasureError as e:
+        raise BenchError("bias-only run %s: %s" % (name, e))
+    over, node = rail_excursion(w)
+    if over > RAIL_MARGIN:
+        raise BenchError("bias-only run %s: %s lies %.3f V beyond the rails" % (name, node, over))
+    if not IBAND_RANGE[0] < value < IBAND_RANGE[1]:
+        raise BenchError("implausible IREF_B: %.4g A in %s" % (value, name))
+
+    # drop the waveforms of a run that passed: a few tens of MB each
+    os.remove(raw)
+    return value, end, w
 
 
 class Loop:
@@ -165,7 +311,7 @@ class Loop:
                            stdout=open(log, "w"), stderr=subprocess.STDOUT)
         self.seconds += time.time() - t0
         text = open(log).read()
-        checked = text
+        checked = paused(text)
         for m in may_fail:
             checked = re.sub(r"(?im)^\s*error: measure\s+%s\s.*$" % m, "", checked)
         if r.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", checked):
@@ -210,32 +356,15 @@ class Loop:
         return f
 
     def iband(self):
-        """The bias block's IREF_B at this corner, from one run of the bias
-        alone into a copy of the ring's IBAND diode: the ring runs below take
-        it from a source, so that they need no reference clock."""
+        """The bias block's IREF_B at this corner, from one power-up run of the
+        bias alone into a copy of the ring's IBAND diode: the ring runs below
+        take it from a source, so that they need no reference clock."""
         if self._iband is not None:
             return self._iband
-        vdd = self.vdd
-        deck = """* band reference for the ring runs
-%s
-VDD vdd 0 %g
-VREF ref 0 pulse(0 %g 20n 150p 150p 9.85n 20n)
-xbias ref 0 0 0 0 ii ip ib vpre vdd 0 %s
-XDI ii ii 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP ip ip 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMB ib nb 0
-XDB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.tran 0.5n 3.4u 0 0.5n
-.control
-run
-meas tran ibm avg i(vmb) from=3.0u to=3.4u
-echo "iband = $&ibm"
-.endc
-.end
-""" % (self.includes(top=False), vdd, vdd, self.master("bias"))
-        value = self.figure(self.ngspice("iband", deck), "iband")
-        if not 1e-6 < value < 30e-6:
-            raise BenchError("implausible IREF_B: %.3g A" % value)
+        say("loop: bias-only run for IREF_B")
+        value, settled, _ = bias_run(self.dir, self.vdd, "iband", self.includes(top=False), self.master("bias"),
+                                     self.ngspice)
+        say("loop: IREF_B %.4f uA, settled at %.2f us" % (value * 1e6, settled * 1e6))
         self._iband = value
         return value
 

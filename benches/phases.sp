@@ -20,10 +20,7 @@ phases -- eight-phase spacing at the lane loads at 800 MHz, untrimmed
 * Mismatch: the kit's mismatch draws act per instance when signoff runs the
 * bench with samples; VI is searched again for each sample.
 
-.include spice/phbuf.sp
-.include benches/cells/lane_load.sp
-.include spice/ring.sp
-.include spice/bias.sp
+@INCLUDES@
 
 
 * divider-input tap: stand-in for the TSPC first stage's input (kit inverter
@@ -58,19 +55,20 @@ Vb3 b3 0 0
 Vb4 b4 0 0
 Vb5 b5 0 0
 
-* band reference: the bias block runs first with its IREF_B into a copy of
-* the ring's IBAND diode; the ring then takes that current from IBR while the
-* bias is parked (PD high). IBR is zero during the bias run.
+* band reference: IBR is IREF_B from the bench's bias-only run at this
+* corner, temperature and seed. The bias block stays in the deck, parked (PD
+* high, REF low): the kit's mismatch draws of the ring and buffers depend on
+* the devices ahead of them in the deck.
 Vdd_bias vdd_bias 0 {vdd}
-Vrefb refb 0 pulse(0 {vdd} 20n 150p 150p 9.85n 20n)
+Vrefb refb 0 0
 Rrefb refb refr 200
-Vpdb pdb 0 0
+Vpdb pdb 0 {vdd}
 xbias refr pdb vss vss vss bii bip bib bvpre vdd_bias vss bias
 XDI bii bii vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP bip bip vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmb bib nbb 0
 XDB nbb nbb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-IBR 0 iband dc 0
+IBR 0 iband dc @IBAND@
 
 Xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring vss ring
 
@@ -117,21 +115,10 @@ let a = v(pband)
 set band = "$&a"
 let a = v(vdd_ring)/2
 set vh = "$&a"
-let a = v(vdd_ring)
-set vdds = "$&a"
-* band reference from the bias run
-echo "phases: bias run for IREF_B"
-tran 0.5n 3.4u 0 0.5n
-meas tran ibm avg i(vmb) from=3.0u to=3.4u
-set ibs = "$&ibm"
-destroy all
-let ibm = $ibs
-if ibm < 1u
-  echo "ERROR: IREF_B not measured"
-  quit 1
-end
-alter vpdb dc = $vdds
-alter ibr dc = $ibs
+* start state, for the bench's rail check
+echo "start state"
+print all
+echo "start state end"
 * Every search run starts from the same kick as the measured run and takes
 * its period after 10 ns. The kick moves the bias lines VBP and VBN, which
 * settle with a time constant of about 3 ns, and until then the ring runs up

@@ -11,7 +11,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from loopbench import FREF, TRIM0, BenchError, Loop, lock_trim, operating_point, say  # noqa: E402
+from loopbench import FREF, TRIM0, BenchError, Loop, bias_run, lock_trim, operating_point, say  # noqa: E402
 from measure import MeasureError, fundamental, integral, read_raw, spur_dbc  # noqa: E402
 
 TREF = 1.0 / FREF
@@ -20,8 +20,8 @@ EDGE = 100e-12
 TMAX = 400e-12             # 50 steps a reference cycle; the edges are breakpoints
 # trtol 1 as well moves the roots by 0.3 ps and doubles the time
 OPTIONS = "method=trap reltol=1e-4"
-N_BIAS = 150               # the band reference IREF_B settles within 1 % in 2.4 us at ss
 BIAS_DRIFT = 2e-3
+CLOCK_NODES = {"n0m", "n1m", "n2m", "rb", "rr", "q1", "q2", "ph1", "ph1b", "ph2", "ph2b"}
 VI_POINTS = (0.45, 0.85, 1.25)
 VI_HOLD_TOL = 5e-3
 DV_RING = 0.04
@@ -108,21 +108,30 @@ def bias_ic(w, tk):
 def bias_settle(loop):
     """The bias alone from power-up, its state at the phase of REF where a
     pump transient starts."""
-    # REF rises here at T/2 + kT, so the run ends T0 before a rising edge
-    tstop = N_BIAS * TREF + (TREF / 2 - T0)
-    deck = template("pump_bias.sp").substitute(
-        includes=".include %s\n.include %s" % (loop.header, loop.netlist),
-        vdd="%g" % loop.vdd, t0="%.6e" % (TREF / 2), thigh="%.6e" % (TREF / 2 - EDGE),
-        tref="%.6e" % TREF, tstep="20p", tstop="%.6e" % tstop, tmax="%.6e" % TMAX, rawfile="@RAW@")
-    w = run_raw(loop, "pump_bias", deck, tstop)
+    # REF rises at T/2 + kT, so the run ends T0 before a rising edge
+    includes = ".include %s\n.include %s" % (loop.header, loop.netlist)
+    value, tstop, w = bias_run(loop.dir, loop.vdd, "pump_bias", includes, loop.master("bias"), loop.ngspice,
+                               phase=TREF / 2 - T0)
     t = w["time"]
+    say("pump: IREF_B %.4f uA, bias settled at %.2f us" % (value * 1e6, tstop * 1e6))
 
-    # check every bias node's move over the last four cycles
-    drift = max(abs(float(np.interp(tstop, t, y)) - float(np.interp(tstop - 4 * TREF, t, y)))
-                for name, y in w.items() if name.startswith("v(xbias."))
+    # Check every analog bias node's mean over a reference cycle against the
+    # mean four cycles earlier. The clock generator's nodes are left out:
+    # its stack nodes float between edges and drift with leakage after a
+    # power-up, and its edges move with them (up to 1.7 mV of mean at ff).
+    moves = []
+    for name, y in w.items():
+        m = re.fullmatch(r"v\(xbias\.([^.()]+)\)", name)
+        if m and m.group(1) not in CLOCK_NODES:
+            last = integral(t, y, tstop - TREF, tstop) / TREF
+            before = integral(t, y, tstop - 5 * TREF, tstop - 4 * TREF) / TREF
+            moves.append((abs(last - before), name))
+    if len(moves) < 20:
+        raise BenchError("only %d analog bias nodes were saved" % len(moves))
+    drift, node = max(moves)
     if drift > BIAS_DRIFT:
-        raise BenchError("the bias has not settled after %d cycles: a node still moves %.2f mV "
-                         "in four cycles" % (N_BIAS, drift * 1e3))
+        raise BenchError("the bias has not settled at %.2f us: %s still moves %.2f mV "
+                         "in four cycles" % (tstop * 1e6, node, drift * 1e3))
     return bias_ic(w, tstop), drift
 
 
@@ -275,7 +284,7 @@ def main():
         say("pump: band %d, K %.1f MHz/V, Kp %.1f MHz/V, trim %d" % (code, k / 1e6, kp / 1e6, trim))
 
     # settle the bias alone
-    say("pump: bias settling, %d cycles" % N_BIAS)
+    say("pump: bias settling from power-up")
     ic, drift = bias_settle(loop)
     figures.append(("bias_drift_mv", "%.3f" % (drift * 1e3)))
 

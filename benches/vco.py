@@ -9,7 +9,7 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from loopbench import ROOT, SPICEINIT, BenchError, env, say  # noqa: E402
+from loopbench import ROOT, SPICEINIT, BenchError, bias_run, env, paused, say  # noqa: E402
 from measure import (MeasureError, band_nearest, band_table, end_gain_ratios, interval_gains,  # noqa: E402
                      kept_bands, least_end, line_root, overlap_min_pct, secant_root, steps_down, vi_at,
                      vi_margin)
@@ -70,12 +70,6 @@ STATE_NODES = FORCED + ["xring.vbp", "xring.vbn", "xring.vtune"]
 GAIN_BANDS = tuple(b for level in range(LEVELS) for b in (LEVEL_SIZE * level, LEVEL_SIZE * (level + 1) - 1))
 GAIN_VIS = [round(VI_LO + 0.1 * k, 4) for k in range(9)]
 
-# The bias block's IREF_B settles within 2.4 us of start at every corner; it
-# is read as its average over the last 0.4 us of a 3.4 us run.
-IBAND_FROM_US = 3.0
-IBAND_TO_US = 3.4
-IBAND_RANGE = (1e-6, 30e-6)
-IBAND = re.compile(r"^\s*iband\s*=\s*(\S+)\s*$", re.M)
 TRIES = 3
 
 LANE_LOAD = os.path.join(ROOT, "benches", "cells", "lane_load.sp")
@@ -192,32 +186,6 @@ def ic_text(state):
 
 
 # ------------------------------------------------------------------ decks
-def iband_deck(header, netlist, vdd):
-    """The bias block alone, clocked at fref, its IREF_B into a copy of the
-    ring's IBAND diode; prints the current averaged once settled."""
-    return """* vco: the bias block's band reference
-.include %(header)s
-.include %(netlist)s
-VDD vdd 0 %(vdd)g
-VREF ref 0 pulse(0 %(vdd)g 20n 150p 150p 9.85n 20n)
-xbias ref 0 0 0 0 ii ip ib vpre vdd 0 bias
-* the pumps' reference units, as the pump bench loads them
-XDI ii ii 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP ip ip 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the ring's IBAND diode, three units W 0.84 L 2
-VMB ib nb 0
-XDB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.option method=trap
-.control
-set num_threads=1
-tran 0.5n %(tstop)gu 0 0.5n
-meas tran ibm avg i(vmb) from=%(tfrom)gu to=%(tstop)gu
-echo "iband = $&ibm"
-.endc
-.end
-""" % {"header": header, "netlist": netlist, "vdd": vdd, "tstop": IBAND_TO_US, "tfrom": IBAND_FROM_US}
-
-
 def circuit_text(title, header, netlist, vdd, iband, start):
     """The ring with its top-level loads, started by start (.ic lines). The
     ring's IBAND takes iband, the bias block's IREF_B at this corner and
@@ -504,14 +472,21 @@ class Bench:
         self.direct_op = {}
 
     def iband(self, temp):
-        """IREF_B in A at temp, from one run of the bias block."""
+        """IREF_B in A at temp, from one power-up run of the bias block."""
         if temp in self.ibands:
             return self.ibands[temp]
-        name = "iband_%g" % temp
+        includes = ".include %s\n.include %s" % (self.headers[temp], self.netlist)
+        value, end, _ = bias_run(self.dir, self.vdd, "iband_%g" % temp, includes, "bias", self.bias_ngspice)
+        say("vco: IREF_B at %g C: %.4f uA, settled at %.2f us" % (temp, value * 1e6, end * 1e6))
+        self.ibands[temp] = value
+        return value
+
+    def bias_ngspice(self, name, deck):
+        """Run a bias-only deck; any error voids it."""
         path = os.path.join(self.dir, name + ".sp")
         log = os.path.join(self.dir, name + ".log")
         with open(path, "w") as f:
-            f.write(iband_deck(self.headers[temp], self.netlist, self.vdd))
+            f.write(deck)
         self.runs += 1
         t0 = time.time()
         with open(log, "w") as out:
@@ -519,18 +494,9 @@ class Bench:
                                 stderr=subprocess.STDOUT).returncode
         self.seconds += time.time() - t0
         text = open(log, errors="replace").read()
-        m = IBAND.findall(text)
-        if rc != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text) or len(m) != 1:
-            raise BenchError("the band reference run failed at %g C (see %s)" % (temp, log))
-        try:
-            value = float(m[0])
-        except ValueError:
-            raise BenchError("unreadable IREF_B %r at %g C (see %s)" % (m[0], temp, log))
-        if not IBAND_RANGE[0] < value < IBAND_RANGE[1]:
-            raise BenchError("implausible IREF_B %.4g A at %g C (see %s)" % (value, temp, log))
-        say("vco: IREF_B at %g C: %.4f uA" % (temp, value * 1e6))
-        self.ibands[temp] = value
-        return value
+        if rc != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", paused(text)):
+            raise BenchError("the band reference run failed (see %s)" % log)
+        return text
 
     def point(self, code, vi, vp=None, vddr=None, vddb=None, guess=0.0):
         return {"code": code, "vi": vi, "vp": vi if vp is None else vp,

@@ -75,7 +75,7 @@ def build(tmp_path):
 
 def test_known_totals(build):
     rc, text = report(build)
-    assert rc == 0
+    assert rc == 1
     assert run_lines(text) == [
         ("2026-12-01 08:00:00", 0.0, 50.0, "spec/lock/tt"),
         ("2026-12-01 08:01:00", 1.0, 20.0, "spec/pump/tt"),
@@ -88,6 +88,7 @@ def test_known_totals(build):
     assert "spec/lock/tt took 50.0 min, over the 40-minute limit of one run" in text
     assert "spec/pump/tt took" not in text
     assert "budget" not in text
+    assert "no run of phases, so the 110 core-minute allowance of lock, phases, pump, vco cannot be checked" in text
 
 
 @pytest.mark.parametrize("first, second", [("spec/vco/ff", "spec/vco/ss"), ("spec/vco/ss", "spec/vco/ff")])
@@ -95,7 +96,6 @@ def test_order_of_start(tmp_path, first, second):
     deck_run(tmp_path, second, 10, 4)
     deck_run(tmp_path, first, 4, 3)
     rc, text = report(tmp_path)
-    assert rc == 0
     assert [(row[1], row[3]) for row in run_lines(text)] == [(0.0, first), (6.0, second)]
     assert "2 runs, 7.0 core-minutes" in text
 
@@ -108,7 +108,6 @@ def test_fault_run_counted_once(build):
     touch(wrapper / "run" / "report.json", T0 + 75 * MINUTE)
     touch(wrapper / "run.log", T0 + 75 * MINUTE)
     rc, text = report(build)
-    assert rc == 0
     rows = run_lines(text)
     assert len(rows) == 5
     assert rows[-1] == ("2026-12-01 09:02:00", 62.0, 12.0, "faults/short_pump/run/spec/pump/tt")
@@ -116,14 +115,50 @@ def test_fault_run_counted_once(build):
     assert bench_totals(text) == {"lock": 50.0, "pump": 32.0, "vco": 12.5}
 
 
-def test_over_budget_reported_not_failed(build):
-    for k in range(4):
-        deck_run(build, "spec/phases/tt_sample_%d" % k, 5 + k, 39)
-    rc, text = report(build)
+@pytest.fixture
+def today(tmp_path):
+    """Every bench of the allowance, 95.5 core-minutes, and the logic."""
+    top = tmp_path / "kokloop"
+    command_run(top, "spec/lock/tt", 0, 17.5)
+    command_run(top, "spec/pump/tt", 1, 30)
+    command_run(top, "spec/vco/tt", 2, 20)
+    command_run(top, "spec/phases/tt", 3, 28)
+    command_run(top, "spec/logic/tt", 4, 1.5)
+    return top
+
+
+def test_within_allowance(today):
+    rc, text = report(today)
     assert rc == 0
-    assert "8 runs, 238.5 core-minutes" in text
-    assert "238.5 core-minutes, over the 200 core-minute budget" in text
-    assert "tt_sample_0 took" not in text
+    assert "lock, phases, pump, vco: 95.5 core-minutes against an allowance of 110" in text
+    assert "over the" not in text
+
+
+def test_over_allowance_fails(today):
+    deck_run(today, "spec/phases/tt_sample_1", 5, 15)
+    rc, text = report(today)
+    assert rc == 1
+    assert "110.5 core-minutes, over the 110 core-minute allowance of lock, phases, pump, vco" in text
+    assert "budget" not in text
+
+
+def test_fault_runs_outside_allowance(today):
+    command_run(today / "faults" / "short_pump", "run/spec/pump/tt", 40, 30)
+    rc, text = report(today)
+    assert rc == 0
+    assert "127.0 core-minutes" in text
+    assert "lock, phases, pump, vco: 95.5 core-minutes against an allowance of 110" in text
+
+
+def test_over_budget_fails(today):
+    for k in range(4):
+        deck_run(today, "spec/logic/tt_sample_%d" % k, 5 + k, 30)
+    rc, text = report(today)
+    assert rc == 1
+    assert "9 runs, 217.0 core-minutes" in text
+    assert "217.0 core-minutes, over the 200 core-minute budget" in text
+    assert "95.5 core-minutes against an allowance of 110" in text
+    assert "over the 110" not in text
 
 
 def test_missing_folder(tmp_path):

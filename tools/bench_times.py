@@ -5,6 +5,8 @@ import os
 import sys
 
 BUDGET_MINUTES = 200.0
+ALLOWANCE_MINUTES = 110.0
+ALLOWANCE_BENCHES = ("lock", "phases", "pump", "vco")
 RUN_LIMIT_MINUTES = 40.0
 START_FILES = ("run.log.cmd", "command.log.cmd")
 
@@ -87,15 +89,39 @@ def main(argv):
         print("bench times: %-12s %7.1f core-minutes" % (bench, totals[bench]))
     print("bench times: %d cores on this machine" % os.cpu_count())
 
-    # report the limits, which the pending list tracks, without failing
+    # report runs over the limit of one run
     for start, end, label in runs:
         if (end - start) / 60 > RUN_LIMIT_MINUTES:
             print("bench times: %s took %.1f min, over the %.0f-minute limit of one run"
                   % (label, (end - start) / 60, RUN_LIMIT_MINUTES))
+
+    # check the allowance of today's benches, their own runs without faults
+    rc = 0
+    own = {}
+    for start, end, label in runs:
+        bench = label.split(os.sep)[-2]
+        if not label.startswith("faults" + os.sep) and bench in ALLOWANCE_BENCHES:
+            own[bench] = own.get(bench, 0.0) + (end - start) / 60
+    names = ", ".join(ALLOWANCE_BENCHES)
+    missing = [bench for bench in ALLOWANCE_BENCHES if bench not in own]
+    if missing:
+        print("bench times: no run of %s, so the %.0f core-minute allowance of %s cannot be checked"
+              % (", ".join(missing), ALLOWANCE_MINUTES, names))
+        rc = 1
+    else:
+        allowed = sum(own.values())
+        print("bench times: %s: %.1f core-minutes against an allowance of %.0f"
+              % (names, allowed, ALLOWANCE_MINUTES))
+        if allowed > ALLOWANCE_MINUTES:
+            print("bench times: %.1f core-minutes, over the %.0f core-minute allowance of %s"
+                  % (allowed, ALLOWANCE_MINUTES, names))
+            rc = 1
+
+    # check the budget of every run
     if total > BUDGET_MINUTES:
         print("bench times: %.1f core-minutes, over the %.0f core-minute budget" % (total, BUDGET_MINUTES))
-    return 0
-
+        rc = 1
+    return rc
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

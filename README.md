@@ -191,14 +191,16 @@ and the logic bench with its fault 2.
 | bench | runs in CI | one run | CI total | run |
 |---|---|---|---|---|
 | lock | tt (two-run form); ss and ff refuse at once | 14.6 min | about 15 core-min | lock, tt, on a machine loaded to about 7 of 8 cores |
-| pump | tt, ss, ff, 10 seeds at tt | 3.5 … 4.2 min a corner, 2.6 … 3.2 min a seed | about 40 core-min | pump, each corner and `--samples 10` (seeds three at a time) |
-| phases | tt, ss, ff, 10 seeds at tt | 0.9 … 1.1 min | about 13 core-min | phases, each corner and `--samples 10` |
+| pump | tt, ss, ff, 10 seeds at tt | 6.3 … 8.6 min a corner, 3.6 … 4.2 min a seed | 61.6 core-min (60.4 in the last clean-clone CI, on a quiet host) | `signoff sim signoff/kokloop.toml pump -j 3`, the 13 runs of CI, ss again alone, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
+| phases | tt, ss, ff, 10 seeds at tt | 2.7 … 4.0 min, of which about 0.5 min is the bias-only run | 40.6 core-min (51.5 in the last clean-clone CI, on a quiet host, with the bias settling in the deck) | `signoff sim signoff/kokloop.toml phases -j 3`, the 13 runs of CI, schematic, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
 | vco | tt, ss, ff at −40 and 125 °C | 4.2 … 11.1 min, against 5.2 … 9.6 min for the bench read from the kick, run beside it (3.0 … 4.7 min on a quieter host) | about 43 core-min on that host | vco, six points (two runs at once and the bench read from the kick as a third, host loaded to about 3 of 8 cores; notes: vco-settled-start) |
 | logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 
 `make check` runs at most four benches at once, since eight runs on eight cores
 take up to twice as long each. It prints each run's start, its wall time and the
-core-minute total (`tools/bench_times.py`).
+core-minute total (`tools/bench_times.py`), and fails when lock, phases, pump
+and vco together take over 110 core-minutes, when every run together takes over
+200, or when one of those four benches has no run to count.
 
 Each block's supply power in the locked loop at tt, 800 MHz (the whole
 transistor loop of `make lock`, over its last 64 cycles; design review R8):
