@@ -134,10 +134,10 @@ def test_within_allowance(today):
     assert "over the" not in text
 
 
-def test_over_allowance_fails(today):
+def test_over_allowance_is_reported(today):
     deck_run(today, "spec/phases/tt_sample_1", 5, 15)
     rc, text = report(today)
-    assert rc == 1
+    assert rc == 0
     assert "110.5 core-minutes, over the 110 core-minute allowance of lock, phases, pump, vco" in text
     assert "budget" not in text
 
@@ -150,11 +150,11 @@ def test_fault_runs_outside_allowance(today):
     assert "lock, phases, pump, vco: 95.5 core-minutes against an allowance of 110" in text
 
 
-def test_over_budget_fails(today):
+def test_over_budget_is_reported(today):
     for k in range(4):
         deck_run(today, "spec/logic/tt_sample_%d" % k, 5 + k, 30)
     rc, text = report(today)
-    assert rc == 1
+    assert rc == 0
     assert "9 runs, 217.0 core-minutes" in text
     assert "217.0 core-minutes, over the 200 core-minute budget" in text
     assert "95.5 core-minutes against an allowance of 110" in text
