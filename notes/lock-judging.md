@@ -34,7 +34,7 @@ had nothing to compare the transistor loop with.
 
 **What is left.** The transistor loop does not follow the fitted loop within
 20 ps at cycle 10. It ran 0.2 … 0.3 % faster than the fit at the same VI
-and VP over the ten cycles, and ended 150 … 243 ps from it in four runs (175 ps in the last). The same ring deck
+and VP over the ten cycles, and ended 150 … 243 ps from it in five runs (203 ps in the last). The same ring deck
 reads about ±0.05 % from one 10 ns window to the next at the benches' step
 and tolerances (25 ps, default reltol, bypass), and the ring approached a VI
 from below read up to 0.15 % lower than from its kick. A 20 ps gap at cycle
