@@ -66,6 +66,8 @@ F14 is answered by the files' style and is not a row.
 | H12 — the bottom of VI dead at ff −40 °C | the gain at the ends of VI's range against its peak, VI = VP in 0.1 V steps; the vco bench prints the least ratio at every point (gain_end_ratio_min) | main's ring: −0.010 at ff −40 °C (band 16), 0.097 at tt −40 °C; two attempts, neither on main: twice the degeneration gave 0.82 / 0.72 in band 31 at ff −40 °C, and with twins twice as strong the least is 0.199 (band 63, top of VI, ff −40 °C); pending `tuning-window` (notes: ring-tuning-window) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 3`; settled scratch runs of the attempts (schematic) |
 | H4 — the band table read before the ring settles | every vco point starts from a settled state of its level (ring nodes, plates and VPL from a 20 ns settling run of the level's eighth code), the bias nodes from the point's own operating point; the table's first period against 300 ns runs in bands 8, 24, 40, 56 at both ends of VI | within 0.27 % at tt 25 °C, 0.52 % at ss 125 °C and 0.41 % at ff −40 °C against 0.1 % (first period after the kick: up to 3.7 % fast); the rest is VBP's recovery from the restart; a start from two settled points a level gave 0.14 % at ss 125 °C and was not kept; pending `vco-settled-periods` (notes: vco-settled-start) | `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 3` and 300 ns runs of its decks (schematic) |
 | H3 — the remaining band drift is structural | none before the specification is built (seven attempts) | pending `ring-drift` and `kokloop:spec:band_hold` | vco bench, six points |
+| H13 — a bench starts the bias block from an unphysical operating point | every bias-only run (phases, pump, vco, the ring runs of lock and pump) and bias_tb power the bias block up from every node at 0 V with VDD ramped and PD low, never from `op`; the lock bench's bias and pumps power up alike; a run that puts a node more than 0.3 V outside the rails fails | the phases bench gives a figure at all ten seeds (3.01 … 5.72 ps; seed 7 3.37 ps, seed 10 5.07 ps) (notes: ci-cost-bias-runs) | `signoff sim signoff/kokloop.toml phases --corner tt --samples 10`; `signoff sim benches/blocks.toml bias_tb --corner tt` |
+| H9 — CI over its allowance | the phases bench feeds IBAND from its own bias-only run; bias-only runs stop once IREF_B has settled; `tools/bench_times.py` prints the four benches' sum against their 110 core-minutes | not met: phases 40.6 and pump 61.6 core-minutes on a loaded host, against 51.5 and 60.4 in the last quiet CI; pending `ci-time` | the clean-clone CI's bench-time report |
 | H7 — the lock figure cannot exceed its limit | lock_typical is the worst error over the last 64 of the settling run's 150 cycles; the bench prints the cycle from which every later error stayed within 100 ps and fails when fewer than 64 follow it; the run starts at the VI = VP where the fit, from one warm stepped run of the ring, gives 800 MHz; known-answer tests of the judging, power, start and follow code (tests/test_lock.py) | met: 26.3 ps, within 100 ps from cycle 48 (undershoot to about −130 ps, where the old start gave −272 ps) (notes: lock-judging) | `signoff sim signoff/kokloop.toml lock --corner tt`; `make test` |
 | H8, J3 — the ten-cycle transistor run cannot fail on a bad fit | the fitted deck runs the same ten cycles from the same state, with f0 moved to the warm ring's frequency at the settled VI, VP and IREF_B, and the bench prints the gap at cycle 10 | not met: the transistor loop ends 203 ps from the fitted one against 20 ps, its ring 0.2 … 0.3 % faster in the loop than in the ring deck; reported, not gated; pending `lock-check-follow` (notes: lock-judging) | `signoff sim signoff/kokloop.toml lock --corner tt` |
 | (found in H8's work) the ring's tuning port is slow | the lock bench's warm gain runs read VI's step response | a pole near 9 MHz at tt 25 °C (VTUNE, about 17 ns); pending `ring-tuning-pole` (notes: ring-tuning-pole) | `signoff sim signoff/kokloop.toml lock --corner tt` |
