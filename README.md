@@ -59,11 +59,11 @@ below); the whole transistor loop runs with `make lock`.
 | band_overlap (vco) | ≥ 10 % | 50.1 % at the worst point (ss, 125 °C); 58.7 … 61.3 % at the other five | vco, six points, settled start, 2026-12-24 |
 | band_hold (vco) | 0 targets missed | met at five points; **missed at ss 125 °C**: 1 of 9 targets (400 MHz, margin −0.40 V), pending; the drift at fixed VI over the kept bands is −0.9 … +4.1 % at tt, +0.9 … +8.1 % at ss, −6.9 … −2.3 % at ff (notes: ring-band-drift-attempts) | vco, six points, settled start, 2026-12-24 |
 | code_monotonic (vco) | 0 falling steps | **missed at ff**: 2 steps at 125 °C (15 → 16, −1.1 %; 31 → 32, −1.9 %, at VI = 0.45 V) and 1 at −40 °C (31 → 32, −0.56 %); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points, settled start, 2026-12-24 |
-| phase_spacing (phases) | ≤ 8 ps | 0.37 ps at tt on the re-biased ring (0.35 ps at ss and 0.004 ps at ff on the ring before it) | phases, tt |
+| phase_spacing (phases) | ≤ 8 ps | 0.533 ps at the worst corner (ss); 0.367 ps at tt and 0.207 ps at ff, the ring's IBAND from the bench's bias-only power-up run | phases, each corner; clean-clone CI of d08893d |
 | phase_spacing_mismatch | ≤ 8 ps, 10 seeds | met: ten seeds 3.01 … 5.72 ps (seed 7 3.37 ps in band 41, seed 10 5.07 ps in band 36), the ring's IBAND from each seed's bias-only power-up run | phases, tt, 10 seeds, 2026-12-24 |
-| static_phase_error (pump) | ≤ 150 ps | 46.5 ps at the worst corner (ff, TRIM 28); 12.6 ps at tt, 30.9 ps at ss | pump, each corner |
-| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 350.0 ps** (seed 2; ten seeds 48.8 … 350.0 ps, 5 over), pending | pump, tt, 10 seeds |
-| spur (pump) | ≤ −32 dBc | −59.3 dBc at the worst corner (ss); −61.2 dBc at tt, −70.8 dBc at ff; the band reference's ripple at the ring's IBAND pin (0.005 … 0.016 % peak to peak) is counted through the ring's gain to it | pump, each corner |
+| static_phase_error (pump) | ≤ 150 ps | 48.1 ps at the worst corner (ff); 13.2 ps at tt, 30.8 ps at ss | pump, each corner; clean-clone CI of d08893d |
+| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 359.5 ps** (seed 2; ten seeds 45.7 … 359.5 ps, 5 over), pending | pump, tt, 10 seeds; clean-clone CI of d08893d |
+| spur (pump) | ≤ −32 dBc | −59.7 dBc at the worst corner (ss); −60.5 dBc at tt, −69.4 dBc at ff; the band reference's ripple at the ring's IBAND pin is counted through the ring's gain to it | pump, each corner; clean-clone CI of d08893d |
 | lock_typical (lock) | ≤ 100 ps | 26.3 ps, the worst over the last 64 of 150 cycles of the settling run, within 100 ps from cycle 48 (start 1000.9 ps at the fit's 800 MHz point, VI −0.17 mV/µs over the last 64, bias and pumps powered up from zero); the ten-cycle transistor run went 199 … −162 ps with every divider period at 16 ring periods, and ended 203 ps from the fitted deck (pending `lock-check-follow`) | lock, tt (two-run form), 2026-12-24 |
 | lock, whole transistor loop | ≤ 100 ps | 80.1 ps over the 64 cycles held from cycle 12, from a 1000.2 ps start, on the ring before its band reference and judged over the first window that held; not run again on today's ring or judging (pending `lock-whole-rerun`) | `make lock` (`signoff sim benches/lock_whole.toml lock --corner tt`) |
 | power (lock) | ≤ 13.5 mW | 8.88 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 2.19, buffers 4.71, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.30, filter 0.20, bias 0.38 mW | lock, tt, 2026-12-24 |
