@@ -122,10 +122,10 @@ rails start at their operating-point values and pull VBP by about 2 mV as
 they settle, and VBP and VBN start off their running values by up to 2 and
 3 mV. The item therefore stays in the pending list (`vco-settled-periods`),
 and notes/vco-settled-start lists the starts tried. The six points' figures in
-the table above were read from the kick, and the settled start moves several
-of them (f_low by up to −4.2 %, the least overlap at ss 125 °C to 49.7 %, the
-band hold misses there to 1, the falling code steps at ff 125 °C to 2; the
-note lists them).
+the table above come from the settled start. Against the kick it moved several
+of them (f_low by up to −4.2 %, the least overlap at ss 125 °C from 35.6 to
+50.1 %, the band hold misses there from 2 to 1, the falling code steps at ff
+125 °C from 1 to 2), and the note lists them.
 
 On the lowest and highest code of each level (0, 15, 16, 31, 32, 47, 48 and
 63) and on the 800 MHz band, the bench also runs VI = VP from 0.45 to 1.25 V in
@@ -186,11 +186,14 @@ without N (`tests/faults/trim-without-n.patch`), must make the bench fail.
 
 Each bench run is one ngspice (or Icarus) thread, so its wall time is its cost
 in core time. CI gives the four transistor benches 110 core-minutes together,
-and the logic bench with its fault 2.
+and the logic bench with its fault 2. In the clean-clone CI of d08893d the four
+took 163.4 core-minutes (lock 21.0, pump 59.1, phases 38.6, vco 44.7) and all
+runs 165.0, in 48 minutes on 8 cores, so the 110 is not met yet (pending
+`ci-time`). The rows below give each bench's own runs.
 
 | bench | runs in CI | one run | CI total | run |
 |---|---|---|---|---|
-| lock | tt (two-run form); ss and ff refuse at once | 14.6 min | about 15 core-min | lock, tt, on a machine loaded to about 7 of 8 cores |
+| lock | tt (two-run form); ss and ff refuse at once | 21.0 min | 21.0 core-min | clean-clone CI of d08893d, 8 cores, nothing else running (schematic) |
 | pump | tt, ss, ff, 10 seeds at tt | 6.3 … 8.6 min a corner, 3.6 … 4.2 min a seed | 61.6 core-min (60.4 in the last clean-clone CI, on a quiet host) | `signoff sim signoff/kokloop.toml pump -j 3`, the 13 runs of CI, ss again alone, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
 | phases | tt, ss, ff, 10 seeds at tt | 2.7 … 4.0 min, of which about 0.5 min is the bias-only run | 40.6 core-min (51.5 in the last clean-clone CI, on a quiet host, with the bias settling in the deck) | `signoff sim signoff/kokloop.toml phases -j 3`, the 13 runs of CI, schematic, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
 | vco | tt, ss, ff at −40 and 125 °C | 4.2 … 11.1 min, against 5.2 … 9.6 min for the bench read from the kick, run beside it (3.0 … 4.7 min on a quieter host) | about 43 core-min on that host | vco, six points (two runs at once and the bench read from the kick as a third, host loaded to about 3 of 8 cores; notes: vco-settled-start) |
