@@ -15,7 +15,7 @@ FIGURES = ["band_code", "vi_v", "f_mhz"] + ["sp%d%d_ps" % (k, (k + 1) % 8) for k
 START = re.compile(r"(?s)^start state\s*$(.*?)^start state end\s*$", re.M)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$", re.M)
 # the deck's own settings, carried as node voltages, and its scratch vector
-SETTINGS = {"plo", "phi", "pband", "a"}
+SETTINGS = {"plo", "phi", "pband", "pbstart", "a"}
 
 
 def deck_text(loop, iband):

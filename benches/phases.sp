@@ -6,9 +6,9 @@ phases -- eight-phase spacing at the lane loads at 800 MHz, untrimmed
 *
 * Operating point: VP = VI (the VP0 buffer holds them together in the loop).
 * The band is .param band, or (band = -1) the code whose frequency at
-* VI = 0.85 V is nearest 800 MHz, found by a binary search on the code
-* (frequency is monotonic in it); then VI is found by a secant search within
-* the usable 0.45...1.25 V (frequency rises with VI) so that the ring runs at
+* VI = 0.85 V is nearest 800 MHz, found by a search on the code from
+* .param bstart (frequency is monotonic in it); then VI is found by a
+* secant search within the usable 0.45...1.25 V (frequency rises with VI) so that the ring runs at
 * 800 MHz (+-0.5 %, held by the measured run itself), and one run is measured.
 * Phases P0...P7 = S1P S2P S3P S4P S1N S2N S3N S4N, buffer k has INP = Pk,
 * INN = its complement. Edges are taken at each lane's far end (xlk.far, the
@@ -36,12 +36,15 @@ CO O VSS 2f
 * bit); band = -1 (default) lets the control block search the code nearest
 * 800 MHz at mid-range VI (0.85 V)
 .param band=-1
+* first code of the band search: the code that the search finds at tt
+.param bstart=38
 * VI search range: the integral port's usable range (block interfaces, "Loop quantities")
 .param vlo=0.45 vhi=1.25
 * the search limits and band, readable in the control block as node voltages
 Vplo plo 0 {vlo}
 Vphi phi 0 {vhi}
 Vpband pband 0 {band}
+Vpbstart pbstart 0 {bstart}
 Vdd_ring vdd_ring 0 {vdd}
 Vdd_buf  vdd_buf  0 {vdd}
 Vdd_div  vdd_div  0 {vdd}
@@ -113,6 +116,8 @@ let a = v(phi)
 set hi = "$&a"
 let a = v(pband)
 set band = "$&a"
+let a = v(pbstart)
+set bstart = "$&a"
 let a = v(vdd_ring)/2
 set vh = "$&a"
 * start state, for the bench's rail check
@@ -129,18 +134,22 @@ echo "start state end"
 * frequency at 0.85 V in the chosen band, 0 until measured
 set f85 = 0
 
-* ---- band: binary search on the code at VI = 0.85 V (when band = -1) ----
-* invariant: f(blo) <= 800 MHz < f(bhi); the nearer of the two is kept
+* ---- band: search on the code at VI = 0.85 V (when band = -1) ----
+* From code bstart, steps of 1, 2, 4 ... towards 800 MHz until the target
+* is bracketed, then halving. With the frequency monotonic in the code it
+* ends, as a binary search does, on adjacent codes with f(blo) <= 800 MHz
+* < f(bhi), and keeps the nearer. A start near the answer saves runs only.
 if $band lt 0
   alter vvi dc = 0.85
-  set blo = 0
-  set bhi = 63
+  set blo = -1
+  set bhi = 64
   set flo = -1e12
   set fhi = 1e12
-  repeat 6
-    let bm = floor(($blo + $bhi)/2)
-    set bmid = "$&bm"
-    let bb = $bmid
+  set code = $bstart
+  set step = 1
+  set n = 0
+  while $n lt 16
+    let bb = $code
     foreach vb vb0 vb1 vb2 vb3 vb4 vb5
       let bit = bb - 2*floor(bb/2)
       let bb = floor(bb/2)
@@ -154,18 +163,58 @@ if $band lt 0
     meas tran m_tb when v(s1p)=$vh rise=2 td=10n
     let badm = (m_ta lt 0) + (m_tb lt 0)
     if badm gt 0
-      echo "ERROR: no period of S1P between 10 and 15 ns in band $bmid at VI = 0.85 V (stopped, or under 400 MHz)"
+      echo "ERROR: no period of S1P between 10 and 15 ns in band $code at VI = 0.85 V (stopped, or under 400 MHz)"
       quit 1
     end
     let f = 1/(m_tb - m_ta)
-    echo "band search: code $bmid, f = $&f Hz at VI = 0.85 V"
+    echo "band search: code $code, f = $&f Hz at VI = 0.85 V"
     if f gt 800e6
-      set bhi = $bmid
+      set bhi = $code
       set fhi = "$&f"
     else
-      set blo = $bmid
+      set blo = $code
       set flo = "$&f"
     end
+    let gap = $bhi - $blo
+    if gap le 1
+      break
+    end
+    * next code: gallop while one side is open, else halve
+    if $blo lt 0
+      if $bhi eq 0
+        echo "ERROR: band 0 runs above 800 MHz at VI = 0.85 V"
+        quit 1
+      end
+      let cn = $bhi - $step
+      if cn lt 0
+        let cn = 0
+      end
+      let st = 2*$step
+      set step = "$&st"
+    else
+      if $bhi gt 63
+        if $blo eq 63
+          echo "ERROR: band 63 runs below 800 MHz at VI = 0.85 V"
+          quit 1
+        end
+        let cn = $blo + $step
+        if cn gt 63
+          let cn = 63
+        end
+        let st = 2*$step
+        set step = "$&st"
+      else
+        let cn = floor(($blo + $bhi)/2)
+      end
+    end
+    set code = "$&cn"
+    let nn = $n + 1
+    set n = "$&nn"
+  end
+  let gap = $bhi - $blo
+  if gap gt 1
+    echo "ERROR: the band search did not close in 16 runs"
+    quit 1
   end
   let dlo = abs($flo - 800e6)
   let dhi = abs($fhi - 800e6)
@@ -187,23 +236,28 @@ foreach vb vb0 vb1 vb2 vb3 vb4 vb5
 end
 echo "band = $band"
 * ---- VI (= VP): secant search for 800 MHz; frequency rises with VI ----
-* Runs in order: the top of VI's range (it must reach 800 MHz, else stop at
-* once), 0.85 V when the band search has not measured it, then the secant
-* through the last two points, held within lo...hi. The search stops within
-* 0.2 % of 800 MHz so that the measured run lands within 0.5 %.
+* From 0.85 V (measured by the band search, or run first), a step by a
+* gain of 400 MHz/V, then the secant through the last two points, held
+* within lo...hi. The search stops within 0.2 % of 800 MHz so that the
+* measured run lands within 0.5 %.
 set va = 0.85
 set fa = $f85
-set vb = $hi
+set vb = -1
 set fb = 0
 set vsel = -1
 set it = 0
 while $it lt 10
-  * choose the next VI
-  if $it eq 0
-    set vnext = $hi
+  set vnext = -1
+  if $fa eq 0
+    set vnext = 0.85
   else
-    if $fa eq 0
-      set vnext = 0.85
+    if $vb lt 0
+      let ferr = abs($fa/800e6 - 1)
+      if ferr lt 0.002
+        set vsel = $va
+        break
+      end
+      let vn = $va + (800e6 - $fa)/400e6
     else
       let slope = ($fb - $fa)/($vb - $va)
       if slope le 0
@@ -211,14 +265,16 @@ while $it lt 10
         quit 1
       end
       let vn = $vb + (800e6 - $fb)/slope
-      if vn lt $lo
-        let vn = $lo
-      end
-      if vn gt $hi
-        let vn = $hi
-      end
-      set vnext = "$&vn"
-      * a secant held at the range's end onto the last run makes no progress
+    end
+    if vn lt $lo
+      let vn = $lo
+    end
+    if vn gt $hi
+      let vn = $hi
+    end
+    set vnext = "$&vn"
+    * a secant held at the range's end onto the last run makes no progress
+    if $vb ge 0
       let dv = abs($vnext - $vb)
       if dv lt 1e-6
         let ferr = abs($fb/800e6 - 1)
@@ -245,36 +301,21 @@ while $it lt 10
   end
   let f = 1/(m_tb - m_ta)
   echo "search: VI = $vnext V, f = $&f Hz"
-  if $it eq 0
-    if f lt 796e6
-      echo "ERROR: band $band reaches only $&f Hz at VI = $hi V"
-      quit 1
-    end
-  end
   let ferr = abs(f/800e6 - 1)
   if ferr lt 0.002
     set vsel = $vnext
     break
   end
   * keep the last two points
-  if $it eq 0
-    set fb = "$&f"
-    if $fa ne 0
-      let ferr = abs($fa/800e6 - 1)
-      if ferr lt 0.002
-        set vsel = $va
-        break
-      end
-    end
+  if $fa eq 0
+    set fa = "$&f"
   else
-    if $fa eq 0
-      set fa = "$&f"
-    else
+    if $vb ge 0
       set va = $vb
       set fa = $fb
-      set vb = $vnext
-      set fb = "$&f"
     end
+    set vb = $vnext
+    set fb = "$&f"
   end
   let itn = $it + 1
   set it = "$&itn"
@@ -284,10 +325,11 @@ if $vsel lt 0
   quit 1
 end
 * ---- the measured run at that VI: settle 12 ns, then four cycles ----
-* A 3 ps step gives the spacings within 0.01 ps of a 1 ps step.
+* A 10 ps step reads the spacings within 0.1 ps of a 5 ps step (tt, ss, ff
+* and 30 draws).
 echo "measured run: VI = $vsel V"
 alter vvi dc = $vsel
-tran 3p 18.5n
+tran 10p 18.5n
 let vdd_v = v(vdd_buf)[0]
 let vh = 0.5*vdd_v
 let vi_v = $vsel

@@ -35,8 +35,9 @@
 *   delay difference 1.9 ps tt, at most 9.3 ps (ss -40 C); 11.3 fF per input;
 *   buffer + lane load 0.63 mW tt (0.55...0.77 mW), tap 8 uW; under mismatch
 *   (tt, 30 samples) sigma of the rising delay 1.24 ps, of the duty 0.13 %.
-*   Bench phases (real ring, eight buffers, taps, lanes; tt, no mismatch):
-*   greatest spacing error 0.26 ps at 796 MHz.
+*   Bench phases (real ring, eight buffers, taps, lanes; tt): greatest
+*   spacing error 0.37 ps at 801.5 MHz without mismatch; over 30 draws the
+*   worst gap of a draw reads mean + 3 sigma 6.40 ps, at most 5.68 ps.
 
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um (single finger).
 * Wire loads are estimates until the cell is drawn (marked "est. wire").
@@ -49,12 +50,10 @@
 * mismatch grows fast below W 1 at L 0.15. Measured on the design bench (tt,
 * 200 ps input ramps, 20...30 mismatch samples), sigma of the INP->OUT rising
 * delay against stage-1 width: n 0.5: 4.5...5.2 ps, n 1: 1.7 ps, n 1.5: 1.4 ps,
-* n 2: 1.0...1.5 ps, n 3: 0.8...0.9 ps. Adjacent phases pass two buffers, so
-* the buffer's share of the spacing is 3 x sqrt(2) x sigma: n 3 gives about
-* 3.7 ps against its 4 ps budget, n 2 about 5...6.5 ps. The price is 11.3 fF
-* per input, over the 5 fF aim: the spread times the input capacitance is
-* fixed by the kit's matching and the ring's edge rate (sigma ~ 1/sqrt(area),
-* C ~ area), so a faster ring edge is the only way to get both.
+* n 2: 1.0...1.5 ps, n 3: 0.8...0.9 ps. Driven by the ring itself the
+* buffers' share is larger: sigma 2.1 ps a gap, 3 sigma 6.2 ps against the
+* 4 ps budget, stage 1 the largest part (notes: phbuf-spacing-tail). The
+* price of n 3 is 11.3 fF per input, over the 5 fF aim.
 XN1P A INP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; sets the timing: W 3 for matching (see above)
 XP1P A INP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; p = 2 n, threshold near VDD/2
 XN1N B INN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; twin of XN1P
