@@ -51,8 +51,9 @@
 * 200 ps input ramps, 20...30 mismatch samples), sigma of the INP->OUT rising
 * delay against stage-1 width: n 0.5: 4.5...5.2 ps, n 1: 1.7 ps, n 1.5: 1.4 ps,
 * n 2: 1.0...1.5 ps, n 3: 0.8...0.9 ps. Driven by the ring itself the
-* buffers' share is larger: sigma 2.1 ps a gap, 3 sigma 6.2 ps against the
-* 4 ps budget, stage 1 the largest part (notes: phbuf-spacing-tail). The
+* buffers' share is larger: sigma 1.8 ps a gap, 3 sigma 5.5 ps against the
+* 4 ps budget, and OUT follows the INP inverter alone, the largest part
+* (notes: phbuf-spacing-tail). The
 * price of n 3 is 11.3 fF per input, over the 5 fF aim.
 XN1P A INP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; sets the timing: W 3 for matching (see above)
 XP1P A INP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; p = 2 n, threshold near VDD/2

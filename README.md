@@ -60,8 +60,8 @@ below); the whole transistor loop runs with `make lock`.
 | band_hold (vco) | 0 targets missed | met at five points; **missed at ss 125 °C**: 1 of 9 targets (400 MHz, margin −0.40 V), pending; the drift at fixed VI over the kept bands is −0.9 … +4.1 % at tt, +0.9 … +8.1 % at ss, −6.9 … −2.3 % at ff (notes: ring-band-drift-attempts) | vco, six points, settled start, 2026-12-24 |
 | code_monotonic (vco) | 0 falling steps | **missed at ff**: 2 steps at 125 °C (15 → 16, −1.1 %; 31 → 32, −1.9 %, at VI = 0.45 V) and 1 at −40 °C (31 → 32, −0.56 %); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points, settled start, 2026-12-24 |
 | phase_spacing (phases) | ≤ 8 ps | 0.547 ps at the worst corner (ss); 0.374 ps at tt and 0.302 ps at ff, the ring's IBAND from the bench's bias-only power-up run | phases, each corner, 2026-12-24 |
-| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **failing**: the ten seeds read 2.94 … 5.68 ps (seed 7 3.40 ps in band 41, seed 10 5.07 ps in band 36), the ring's IBAND from each seed's bias-only power-up run, but other mismatch draws have been reported above 8 ps, and the buffers' share of the spread is over its budget (pending `phbuf-skew`) | phases, tt, 30 seeds, 2026-12-24 |
-| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | 6.40 ps: the worst gap of a draw 2.10 … 5.68 ps, mean 3.66 ps; one gap's error has σ 2.29 ps with IBAND fixed and band 38, 2.08 ps of it from the buffers (3σ 6.2 ps against their 4 ps) | phases, tt, 30 seeds, 2026-12-24; the split from a scratch bench (notes: phbuf-spacing-tail) |
+| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **failing**: the ten seeds read 2.94 … 5.68 ps (seed 7 3.40 ps in band 41, seed 10 5.07 ps in band 36), the ring's IBAND from each seed's bias-only power-up run, but other mismatch draws have been reported above 8 ps, and the buffers' and the ring's shares of the spread are each over their budget (pending `phbuf-skew`) | phases, tt, 30 seeds, 2026-12-24 |
+| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | 6.40 ps: the worst gap of a draw 2.10 … 5.68 ps, mean 3.66 ps; with IBAND fixed and band 38 one gap's error has σ 1.82 ps from the buffers' mismatch alone (3σ 5.5 ps against their 4 ps) and 1.59 ps from the ring's alone (4.8 ps against 4 ps), pending `phbuf-skew` | phases, tt, 30 seeds, 2026-12-24; the split from a scratch bench (notes: phbuf-spacing-tail) |
 | static_phase_error (pump) | ≤ 150 ps | 48.1 ps at the worst corner (ff); 13.2 ps at tt, 30.8 ps at ss | pump, each corner; clean-clone CI of d08893d |
 | static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 359.5 ps** (seed 2; ten seeds 45.7 … 359.5 ps, 5 over), pending | pump, tt, 10 seeds; clean-clone CI of d08893d |
 | spur (pump) | ≤ −32 dBc | −59.7 dBc at the worst corner (ss); −60.5 dBc at tt, −69.4 dBc at ff; the band reference's ripple at the ring's IBAND pin is counted through the ring's gain to it | pump, each corner; clean-clone CI of d08893d |
@@ -200,16 +200,16 @@ without N (`tests/faults/trim-without-n.patch`), must make the bench fail.
 
 Each bench run is one ngspice (or Icarus) thread, so its wall time is its cost
 in core time. CI gives the four transistor benches 110 core-minutes together,
-and the logic bench with its fault 2. In the clean-clone CI of d08893d the four
-took 163.4 core-minutes (lock 21.0, pump 59.1, phases 38.6, vco 44.7) and all
-runs 165.0, in 48 minutes on 8 cores, so the 110 is not met yet (pending
+and the logic bench with its fault 2. In the clean-clone CI of c22e210 the four
+took 190.7 core-minutes (lock 22.8, pump 63.8, phases 55.0, vco 49.1) and all
+57 runs 192.4, in 49 minutes on 8 cores, so the 110 is not met yet (pending
 `ci-time`). The rows below give each bench's own runs.
 
 | bench | runs in CI | one run | CI total | run |
 |---|---|---|---|---|
-| lock | tt (two-run form); ss and ff refuse at once | 21.0 min | 21.0 core-min | clean-clone CI of d08893d, 8 cores, nothing else running (schematic) |
+| lock | tt (two-run form); ss and ff refuse at once | 22.8 min | 22.8 core-min | clean-clone CI of c22e210, 8 cores, a scratch simulation on 2 of them beside it (schematic) |
 | pump | tt, ss, ff, 10 seeds at tt | 6.3 … 8.6 min a corner, 3.6 … 4.2 min a seed | 61.6 core-min (60.4 in the last clean-clone CI, on a quiet host) | `signoff sim signoff/kokloop.toml pump -j 3`, the 13 runs of CI, ss again alone, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
-| phases | tt, ss, ff, 30 seeds at tt (the locked row's ten are seeds 1 … 10 of the same runs) | 1.2 … 2.6 min a seed, mean 1.8 min, against 2.5 … 4.8 min, mean 3.5 min, for the bench before its band search started at code 38 and its measured run took 10 ps steps | about 50 core-min (an estimate: 38.6 in the clean-clone CI of d08893d, times half the cost a run, times 33 runs over 13) | `signoff sim signoff/kokloop.toml phases --corner tt --samples 30 -j 6` beside `--corner ss,ff -j 2`, schematic, host loaded to 8 of 8 cores; the bench before, the same 30 seeds with `-j 7` |
+| phases | tt, ss, ff, 30 seeds at tt (the locked row's ten are seeds 1 … 10 of the same runs) | 1.2 … 2.6 min a seed, mean 1.8 min, against 2.5 … 4.8 min, mean 3.5 min, for the bench before its band search started at code 38 and its measured run took 10 ps steps | 55.0 core-min in the clean-clone CI of c22e210 (38.6 for 13 runs of the bench before, in that of d08893d) | `signoff sim signoff/kokloop.toml phases --corner tt --samples 30 -j 6` beside `--corner ss,ff -j 2`, schematic, host loaded to 8 of 8 cores; the bench before, the same 30 seeds with `-j 7` |
 | vco | tt, ss, ff at −40 and 125 °C | 4.2 … 11.1 min, against 5.2 … 9.6 min for the bench read from the kick, run beside it (3.0 … 4.7 min on a quieter host) | about 43 core-min on that host | vco, six points (two runs at once and the bench read from the kick as a third, host loaded to about 3 of 8 cores; notes: vco-settled-start) |
 | logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 

@@ -31,8 +31,12 @@ matched; 0.18 ps is the systematic part):
 | both coupler pairs | 0.19 ps |
 | lane loads | 0.14 ps |
 
-The architecture gives the buffers 4 ps at 3σ and the ring 4 ps. The
-buffers take 6.2 ps, the ring 4.1 ps. Stage 1 alone gives each buffer's delay a σ of 1.07 ps. Its
+The two parts are not independent (2.08 and 1.37 ps add to more than
+2.29 ps), so "lanes less ring" is not the buffers' own part. Mismatch on the
+buffers alone gives 1.82 ps and on the ring alone 1.59 ps (second scratch
+bench, below; the first bench's 1.28 ps for the ring is lower, with other
+taps, step and window). The architecture gives the buffers 4 ps at 3σ and
+the ring 4 ps: the buffers take 5.5 ps, the ring 4.8 ps. Stage 1 alone gives each buffer's delay a σ of 1.07 ps. Its
 inverters' thresholds (σ 5.2 mV by the kit's mismatch model) over the ring's edges (6.5 mV/ps rising,
 8.9 mV/ps falling) would give 0.49 ps if the buffer switched at the average
 of its two inverters, and 0.8 ps if it followed the INP inverter alone. The
@@ -61,19 +65,65 @@ faster, but its buffer part was worse, 3.05 ps (6 draws). Sized to 11.1 fF
 (pairs n 4.5 / p 9, tails n 9 / p 48) its duty error was 0.06, 0.84 and
 0.22 % at tt, ss and ff, and 25.9 % at ss −40 °C, where the four-high stack
 runs out of headroom. Couplers three times the area and 1.4 times the
-strength (L 0.6) gave 0.80 % duty and 796 µW with the lane at tt; their
-mismatch was not run.
+strength (n 1.2 / p 2.4, L 0.6) gave 0.80 % duty and 796 µW with the lane at
+tt, and spread more: σ 2.57 ps a gap, worst gap mean + 3σ 8.91 ps over the
+30 draws.
 
-**Next.** Make the buffer switch at the crossing rather than on one node,
-without more load on the ring: the two stage-1 inverters averaged (for
-example, a stage 2 driven by both), or one stage 1 of twice the area shared
-by the two buffers on each pair of ring nodes (buffer k and k + 4 use the
-same two inverters).
+**Which inverter.** Mismatch on one stage-1 inverter at a time, the ring
+and the rest of the buffers matched (10 draws): the INP inverter alone gives
+σ 1.56 ps a gap at the lanes, the INN inverter alone 0.34 ps, against 0.28 ps
+for the systematic part (no mismatch at all). The
+weak couplers leave OUT following its INP inverter, so the INN inverter's
+area does nothing for OUT's timing. Mismatch on every buffer device alone gives
+1.82 ps at the lanes, on the ring alone 1.59 ps (1.52 ps at the ring's own
+crossings).
+
+**Second attempt (not on main).** Move stage 1's area to the INP inverter,
+keeping the load on each ring node: INP inverter n 4.5 / p 9 and INN
+inverter n 1.5 / p 3 (A1), or n 5.5 / p 11 and n 0.5 / p 1 (A3), with
+wider later stages. Every variant needs the same VI within 7 mV in every
+draw, so the ring's speed is unchanged. Seeds 1 … 15 of the second scratch
+bench (below):
+
+| change | σ of a gap at the lanes | worst gap mean + 3σ | duty tt / ss / ff | buffer + lane, tt |
+|---|---|---|---|---|
+| none | 2.28 ps | 6.83 ps | 0.15 / 0.12 / 0.45 % | 0.63 mW |
+| A1 | 2.07 ps | 6.72 ps | 0.22 / 0.20 / 0.08 % | 0.63 mW |
+| A1, stage 2 (C) n 3 / p 6, stage 3 n 4.5 / p 9 | 2.11 ps | 7.09 ps | | |
+| A3, the same stages 2 and 3 | 2.13 ps | 7.37 ps | 0.06 / 0.02 / 0.78 % | 0.68 mW |
+
+By groups (10 draws, the other devices matched) the buffer's own part falls
+as intended: every buffer device together from 1.82 ps to 1.52 ps (A1), the
+INP inverter from 1.56 ps to 1.17 ps (A1) and 1.14 ps (A3),
+the later stages from about 1.0 ps to 0.64 ps with stage 2 (C) n 3 / p 6,
+stage 3 n 5 / p 10 and stage 4 n 8 / p 16 (0.72 mW, duty 1.22 % at ff), or
+0.52 ps at twice the width (0.79 mW at tt, 0.86 mW at ff). But a
+wider stage 2 slows A and gives the INP inverter's part back (1.29 ps), and
+the ring's part grows as the buffer leans on one node: mismatch on the ring
+alone gives 1.59, 1.72 and 1.98 ps at the lanes with stage 1 as it is, A1 and
+A3. The worst gap barely moves, so the attempt is not kept.
+
+**Next.** Neither half meets its 4 ps at 3σ alone: the buffers alone give
+σ 1.82 ps a gap and the ring alone 1.59 ps, against 1.33 ps. A buffer
+that switches at the differential crossing would average both inverters and
+the ring's two nodes, but cross-coupling strong enough to do that latches.
+The remaining attempt should take both parts: a stage 1 shared by the two
+buffers on each pair of ring nodes (twice the area per node at the same load,
+a change to phbuf's ports), and ring stages with less mismatch per unit of
+load.
 
 **Runs.** `signoff sim signoff/kokloop.toml phases --corner tt --samples 30
--j 7` (schematic) for the bench's figures. The split and the attempt come
+-j 7` (schematic) for the bench's figures. Duty and power of the variants
+from `signoff sim benches/blocks.toml phbuf_tb --corner tt,ss,ff` on scratch
+copies of spice/phbuf.sp. The split and the first attempt come
 from a scratch command bench (not kept) that runs the ring, eight buffers,
 lane loads and divtap taps as the phases bench does, with IBAND a source of
 9.51 µA, VI = VP plain sources set within 0.25 % of 800 MHz, a 5 ps step,
 and nine cycles after 14 ns; a group's mismatch was removed by giving its
 devices the kit's `mult` of 1e8, which scales only their mismatch.
+The inverter split and the second attempt come from a second scratch bench
+(not kept): the phases deck with band 38 and IBAND a source of 9.51 µA, its
+own VI search and measured run (10 ps step, four cycles after 12 ns), the
+phases bench's tap stand-ins, each phase timed at the ring's crossing and at
+the lane's far end; `mult` of 1e8 again removed a group's mismatch (the lane
+loads and taps kept theirs).
