@@ -103,14 +103,29 @@ the ring's part grows as the buffer leans on one node: mismatch on the ring
 alone gives 1.59, 1.72 and 1.98 ps at the lanes with stage 1 as it is, A1 and
 A3. The worst gap barely moves, so the attempt is not kept.
 
+**The ring's part.** Mismatch on one group of ring devices at a time, the
+buffers and the rest of the ring matched (10 draws, 0.28 ps systematic): the
+stage input pairs (n 4 / p 8, L 0.15) give 1.29 ps a gap at the lanes, the
+cross-coupled latches 0.73 ps, the stage headers and footers (current
+mismatch between stages) 0.70 ps, the capacitor bank and its switches
+0.28 ps (the systematic part alone), 1.59 ps together.
+
+**Why L 0.15 costs so much.** The kit's mismatch model scales an nfet_01v8's
+threshold spread by (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999)
+(L, W in µm) on top of 3.36 mV·µm / √(W L), so at L 0.15, W 3 its σ is
+8.4 mV, 1.67 times the area law, against 6.2 mV for the p 6 beside it (no
+such factor for pfet_01v8). An nfet at L 0.3 carries 1.34 instead. The
+inverters that set the timing (stage 1 of the buffers, the ring's input
+pairs) are all at L 0.15.
+
 **Next.** Neither half meets its 4 ps at 3σ alone: the buffers alone give
-σ 1.82 ps a gap and the ring alone 1.59 ps, against 1.33 ps. A buffer
-that switches at the differential crossing would average both inverters and
-the ring's two nodes, but cross-coupling strong enough to do that latches.
-The remaining attempt should take both parts: a stage 1 shared by the two
-buffers on each pair of ring nodes (twice the area per node at the same load,
-a change to phbuf's ports), and ring stages with less mismatch per unit of
-load.
+σ 1.82 ps a gap and the ring alone 1.59 ps, against 1.33 ps each. The last
+attempt has to take both, and it costs power: the ring's stages and its
+band currents scaled up together with stage 1 of the buffers (the node's
+load and drive grow alike, so the frequency holds), their nfets longer than
+L 0.15 where the kit's short-channel factor dominates, and the buffers'
+later stages wider. Its checks: every vco row at six points, the tuning
+pole on the heavier VBP line, duty at the crossings, power at tt.
 
 **Runs.** `signoff sim signoff/kokloop.toml phases --corner tt --samples 30
 -j 7` (schematic) for the bench's figures. Duty and power of the variants
@@ -127,3 +142,4 @@ own VI search and measured run (10 ps step, four cycles after 12 ns), the
 phases bench's tap stand-ins, each phase timed at the ring's crossing and at
 the lane's far end; `mult` of 1e8 again removed a group's mismatch (the lane
 loads and taps kept theirs).
+The ring's split used the same bench with every buffer device matched.
