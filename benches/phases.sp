@@ -59,18 +59,9 @@ Vb4 b4 0 0
 Vb5 b5 0 0
 
 * band reference: IBR is IREF_B from the bench's bias-only run at this
-* corner, temperature and seed. The bias block stays in the deck, parked (PD
-* high, REF low): the kit's mismatch draws of the ring and buffers depend on
-* the devices ahead of them in the deck.
-Vdd_bias vdd_bias 0 {vdd}
-Vrefb refb 0 0
-Rrefb refb refr 200
-Vpdb pdb 0 {vdd}
-xbias refr pdb vss vss vss bii bip bib bvpre vdd_bias vss bias
-XDI bii bii vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP bip bip vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vmb bib nbb 0
-XDB nbb nbb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* corner, temperature and seed. No other device sits ahead of the ring: the
+* kit's mismatch draws follow the order of the devices in the deck, so a
+* block ahead of the ring would only decide which dies the samples are.
 IBR 0 iband dc @IBAND@
 
 Xring vi vp iband b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n vdd_ring vss ring

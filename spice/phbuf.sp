@@ -37,7 +37,8 @@
 *   (tt, 30 samples) sigma of the rising delay 1.24 ps, of the duty 0.13 %.
 *   Bench phases (real ring, eight buffers, taps, lanes; tt): greatest
 *   spacing error 0.37 ps at 801.5 MHz without mismatch; over 30 draws the
-*   worst gap of a draw reads mean + 3 sigma 6.40 ps, at most 5.68 ps.
+*   worst gap of a draw reads mean + 3 sigma 9.74 ps, at most 9.73 ps:
+*   over the 8 ps row (not met).
 
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um (single finger).
 * Wire loads are estimates until the cell is drawn (marked "est. wire").

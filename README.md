@@ -60,8 +60,8 @@ below); the whole transistor loop runs with `make lock`.
 | band_hold (vco) | 0 targets missed | met at five points; **missed at ss 125 °C**: 1 of 9 targets (400 MHz, margin −0.40 V), pending; the drift at fixed VI over the kept bands is −0.9 … +4.1 % at tt, +0.9 … +8.1 % at ss, −6.9 … −2.3 % at ff (notes: ring-band-drift-attempts) | vco, six points, settled start, 2026-12-24 |
 | code_monotonic (vco) | 0 falling steps | **missed at ff**: 2 steps at 125 °C (15 → 16, −1.1 %; 31 → 32, −1.9 %, at VI = 0.45 V) and 1 at −40 °C (31 → 32, −0.56 %); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points, settled start, 2026-12-24 |
 | phase_spacing (phases) | ≤ 8 ps | 0.547 ps at the worst corner (ss); 0.374 ps at tt and 0.302 ps at ff, the ring's IBAND from the bench's bias-only power-up run | phases, each corner, 2026-12-24 |
-| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **failing**: the ten seeds read 2.94 … 5.68 ps (seed 7 3.40 ps in band 41, seed 10 5.07 ps in band 36), the ring's IBAND from each seed's bias-only power-up run, but other mismatch draws have been reported above 8 ps, and the buffers' and the ring's shares of the spread are each over their budget (pending `phbuf-skew`) | phases, tt, 30 seeds, 2026-12-24 |
-| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | 6.40 ps: the worst gap of a draw 2.10 … 5.68 ps, mean 3.66 ps; with IBAND fixed and band 38 one gap's error has σ 1.82 ps from the buffers' mismatch alone (3σ 5.5 ps against their 4 ps) and 1.59 ps from the ring's alone (4.8 ps against 4 ps), pending `phbuf-skew` | phases, tt, 30 seeds, 2026-12-24; the split from a scratch bench (notes: phbuf-spacing-tail) |
+| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **missed: 9.73 ps** at seed 1 (band 34; P0 → P1 151.0 ps and P1 → P2 166.1 ps against T/8 = 156.3 ps); seeds 1 … 10 read 3.44 … 9.73 ps, 1 over; the buffers' and the ring's shares of the spread are each over their budget, pending | phases, tt, 30 seeds, 2026-12-25 |
+| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | **missed: 9.74 ps**: the worst gap of a draw 1.24 … 9.73 ps, mean 4.64 ps, σ 1.70 ps, pending; with IBAND fixed and band 38 one gap's error has σ 1.82 ps from the buffers' mismatch alone (3σ 5.5 ps against their 4 ps) and 1.59 ps from the ring's alone (4.8 ps against 4 ps), pending `phbuf-skew` | phases, tt, 30 seeds, 2026-12-25; the split from a scratch bench (notes: phbuf-spacing-tail) |
 | static_phase_error (pump) | ≤ 150 ps | 48.1 ps at the worst corner (ff); 13.2 ps at tt, 30.8 ps at ss | pump, each corner; clean-clone CI of d08893d |
 | static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 359.5 ps** (seed 2; ten seeds 45.7 … 359.5 ps, 5 over), pending | pump, tt, 10 seeds; clean-clone CI of d08893d |
 | spur (pump) | ≤ −32 dBc | −59.7 dBc at the worst corner (ss); −60.5 dBc at tt, −69.4 dBc at ff; the band reference's ripple at the ring's IBAND pin is counted through the ring's gain to it | pump, each corner; clean-clone CI of d08893d |
@@ -172,7 +172,10 @@ settling. The band is the code whose frequency at VI = 0.85 V is nearest
 800 MHz. Its search starts at code 38, the band of tt, and steps away by 1,
 2, 4 … codes until 800 MHz is bracketed, then halves, so that a draw near
 tt's band costs two or three runs. VI = VP is then set within 0.2 % of
-800 MHz. Under mismatch the bench runs 30 seeds at tt. The locked row judges
+800 MHz. Under mismatch the bench runs 30 seeds at tt. No device sits ahead
+of the ring in its deck: the kit draws each device's mismatch in the deck's
+order, so a block ahead of the ring would only decide which dies the seeds
+are. The locked row judges
 the first ten one by one, and phase_spacing_3sigma judges the worst gap of
 all 30 as mean + 3σ.
 

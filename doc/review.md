@@ -71,4 +71,4 @@ F14 is answered by the files' style and is not a row.
 | H7 — the lock figure cannot exceed its limit | lock_typical is the worst error over the last 64 of the settling run's 150 cycles; the bench prints the cycle from which every later error stayed within 100 ps and fails when fewer than 64 follow it; the run starts at the VI = VP where the fit, from one warm stepped run of the ring, gives 800 MHz; known-answer tests of the judging, power, start and follow code (tests/test_lock.py) | met: 26.3 ps, within 100 ps from cycle 48 (undershoot to about −130 ps, where the old start gave −272 ps) (notes: lock-judging) | `signoff sim signoff/kokloop.toml lock --corner tt`; `make test` |
 | H8, J3 — the ten-cycle transistor run cannot fail on a bad fit | the fitted deck runs the same ten cycles from the same state, with f0 moved to the warm ring's frequency at the settled VI, VP and IREF_B, and the bench prints the gap at cycle 10 | not met: the transistor loop ends 203 ps from the fitted one against 20 ps, its ring 0.2 … 0.3 % faster in the loop than in the ring deck; reported, not gated; pending `lock-check-follow` (notes: lock-judging) | `signoff sim signoff/kokloop.toml lock --corner tt` |
 | (found in H8's work) the ring's tuning port is slow | the lock bench's warm gain runs read VI's step response | a pole near 9 MHz at tt 25 °C (VTUNE, about 17 ns); pending `ring-tuning-pole` (notes: ring-tuning-pole) | `signoff sim signoff/kokloop.toml lock --corner tt` |
-| (after part 3) buffer skew over its spacing share | phase_spacing_3sigma: 30 draws, worst gap mean + 3σ; scratch ring and buffer split | met, 6.40 ps; at 3σ the buffers alone 5.5 ps and the ring alone 4.8 ps against 4 ps each; pending `phbuf-skew` (notes: phbuf-spacing-tail) | phases, tt, 30 draws; the split from a scratch bench of the phases deck, 10 draws a group (schematic) |
+| (after part 3) buffer skew over its spacing share | phase_spacing_3sigma: 30 draws, worst gap mean + 3σ; scratch ring and buffer split | **missed**, 9.74 ps (seed 1 9.73 ps); at 3σ the buffers alone 5.5 ps and the ring alone 4.8 ps against 4 ps each; pending `phbuf-skew` (notes: phbuf-spacing-tail) | phases, tt, 30 draws; the split from a scratch bench of the phases deck, 10 draws a group (schematic) |

@@ -2,9 +2,12 @@
 
 **Symptom.** The phases bench passed its ten seeds (3.01 … 5.72 ps against
 8 ps), but other mismatch draws of the same circuit at tt, 800 MHz, have been
-reported with a worst gap above 8 ps. Over 30 draws the bench reads a worst
-gap of 2.10 … 5.68 ps, mean + 3σ 6.40 ps (row phase_spacing_3sigma, met).
-With IBAND fixed at 9.51 µA and band 38 for every draw, the same 30 seeds
+reported with a worst gap above 8 ps. Over 30 draws the bench read a worst
+gap of 2.10 … 5.68 ps, mean + 3σ 6.40 ps, while a parked bias block sat
+ahead of the ring in its deck. The kit draws mismatch in the deck's order,
+so that block only chose other dies: with nothing ahead of the ring the same
+seeds read 1.24 … 9.73 ps, mean + 3σ 9.74 ps, and seed 1 fails the locked
+row (9.73 ps, P1 → P2 166.1 ps against 156.3 ps). With IBAND fixed at 9.51 µA and band 38 for every draw, the same 30 seeds
 read mean + 3σ 7.97 ps, at most 6.54 ps, and one gap's error has σ 2.29 ps.
 
 **Cause.** The buffers carry most of the spread. The scratch bench below
