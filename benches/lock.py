@@ -481,6 +481,11 @@ def check_fit(loop, code, fit, held, iref):
     print("check_fit_offset_pct = %.4f" % (100 * offset / f))
     refit = dict(fit)
     refit["f0"] = fit["f0"] + offset
+    # start both ten-cycle runs in lock: VI and VP moved together to where
+    # the carried ring runs at FOUT
+    shift = -offset / fit["k"]
+    refit["vi_check"], refit["vp_check"] = vi + shift, vp + shift
+    print("check_start_shift_mv = %.3f" % (shift * 1e3))
     ring_ics = ic_lines(state, lambda n: n.startswith("xring.") or n in RING_NODES)
     refit["ring_ics"] = re.sub(r"v\(", "v(xk.", ring_ics)
     return refit
@@ -502,8 +507,7 @@ def fitted_check(loop, code, trim, fit, held):
     """The settling deck for CHECK_CYCLES from the settled state, REF
     E_CHECK ahead of the fitted divider's first edge: the errors that the
     transistor loop must follow."""
-    vi = float(re.search(r"v\(xk\.vi\)=(\S+)", held).group(1))
-    vp = float(re.search(r"v\(xk\.vp\)=(\S+)", held).group(1))
+    vi, vp = fit["vi_check"], fit["vp_check"]
     ics = "\n".join(l for l in held.splitlines() if not re.match(r"\.ic v\(xk\.v[ip]\)=", l))
     ref_td = 5e-9
     tfirst = ref_td + 50e-12 + E_CHECK
@@ -524,8 +528,7 @@ def check_run(loop, code, trim, fit, held):
     hold N ring periods and the loop must correct towards REF. Its last
     error is reported against the fitted loop's from the same state."""
     reference = fitted_check(loop, code, trim, fit, held)
-    vi = float(re.search(r"v\(xk\.vi\)=(\S+)", held).group(1))
-    vp = float(re.search(r"v\(xk\.vp\)=(\S+)", held).group(1))
+    vi, vp = fit["vi_check"], fit["vp_check"]
     ics = "\n".join(l for l in held.splitlines() if not re.match(r"\.ic v\(xk\.v[ip]\)=", l))
     ics += "\n* the ring's state at the end of its warm run\n" + fit["ring_ics"]
     ref_td = ref_delay(first_edge(loop, code, trim, vi, vp, ics), E_CHECK)

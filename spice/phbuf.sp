@@ -10,7 +10,7 @@
 *
 * Budgets:
 *   duty error at OUT <= 2 % of T at 800 MHz at every corner; rise and fall
-*   delays matched; input capacitance aim 5 fF per input (11.3 fF taken, see
+*   delays matched; input capacitance aim 5 fF per input (22.6 fF taken, see
 *   stage 1); buffer + tap + lane load <= 0.8 mW at tt, 800 MHz; skew and duty share of the phase spacing
 *   <= 4 ps (3 sigma) with mismatch, systematic <= 1 ps.
 *
@@ -22,7 +22,7 @@
 * (p/n ratio, supply) or with the ring's common level moves both edges of a
 * cycle the same way and the duty error cancels to first order. No tail
 * current: with near-rail inputs a CMOS front end costs only switching power.
-* From C (in phase with INP) a two-inverter chain (fan-out 1.5, then about 2)
+* From C (in phase with INP) a two-inverter chain (fan-out 1, then about 2)
 * drives the lane. From D (in phase with INN) an inverter of the same size as
 * the main chain's first one drives OUTD, so C and D carry equal loads and the
 * tap's load never reaches OUT: every buffer sees the same OUT load whether its
@@ -30,15 +30,14 @@
 *
 * Measured, schematic with estimated wire loads, bench phbuf_tb (200 ps input
 * ramps through 1 kohm, 800 MHz, OUT into lane_load, OUTD into the tap):
-*   duty error at OUT 0.15 % tt, 0.12 % ss, 0.45 % ff, 0.74 % ss -40 C,
-*   0.13 % ff 125 C; delay 185 ps tt (147...233 ps over the corners); rise-fall
-*   delay difference 1.9 ps tt, at most 9.3 ps (ss -40 C); 11.3 fF per input;
-*   buffer + lane load 0.63 mW tt (0.55...0.77 mW), tap 8 uW; under mismatch
-*   (tt, 30 samples) sigma of the rising delay 1.24 ps, of the duty 0.13 %.
+*   duty error at OUT 0.06 % tt, 0.06 % ss, 0.08 % ff, 0.45 % ss -40 C,
+*   0.00 % ff 125 C; delay 172 ps tt (133...220 ps over the corners); rise-fall
+*   delay difference 0.7 ps tt, at most 5.6 ps (ss -40 C); 22.6 fF per input;
+*   buffer + lane load 0.73 mW tt (0.64...0.95 mW), tap 8 uW; under mismatch
+*   (tt, 30 samples) sigma of the rising delay 0.92 ps, of the duty 0.09 %.
 *   Bench phases (real ring, eight buffers, taps, lanes; tt): greatest
-*   spacing error 0.37 ps at 801.5 MHz without mismatch; over 30 draws the
-*   worst gap of a draw reads mean + 3 sigma 9.74 ps, at most 9.73 ps:
-*   over the 8 ps row (not met).
+*   spacing error 0.86 ps at 800.2 MHz without mismatch; over 30 draws the
+*   worst gap of a draw reads mean + 3 sigma 6.93 ps, at most 6.78 ps.
 
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um (single finger).
 * Wire loads are estimates until the cell is drawn (marked "est. wire").
@@ -46,52 +45,52 @@
 .subckt phbuf INP INN OUT OUTD VDD VSS
 
 * ---- stage 1: input inverters, INP -> A, INN -> B --------------------------
-* n 3 / p 6. These four devices set the buffer's timing spread: a threshold
+* n 6 / p 12. These four devices set the buffer's timing spread: a threshold
 * offset moves the switching instant by offset / input slew, and the kit's
 * mismatch grows fast below W 1 at L 0.15. Measured on the design bench (tt,
 * 200 ps input ramps, 20...30 mismatch samples), sigma of the INP->OUT rising
 * delay against stage-1 width: n 0.5: 4.5...5.2 ps, n 1: 1.7 ps, n 1.5: 1.4 ps,
 * n 2: 1.0...1.5 ps, n 3: 0.8...0.9 ps. Driven by the ring itself the
-* buffers' share is larger: sigma 1.8 ps a gap, 3 sigma 5.5 ps against the
-* 4 ps budget, and OUT follows the INP inverter alone, the largest part
-* (notes: phbuf-spacing-tail). The
-* price of n 3 is 11.3 fF per input, over the 5 fF aim.
-XN1P A INP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; sets the timing: W 3 for matching (see above)
-XP1P A INP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; p = 2 n, threshold near VDD/2
-XN1N B INN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; twin of XN1P
-XP1N B INN VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; twin of XP1P
-* weak cross-coupled pair A <-> B: minimum W at L 0.3, under 0.1 of the input
+* buffers' share is larger: at n 3 sigma 1.8 ps a gap, 3 sigma 5.5 ps against
+* the 4 ps budget, OUT following the INP inverter, the largest part (notes:
+* phbuf-spacing-tail). n 6 halves that part's variance. The price is 22.6 fF
+* per input, over the 5 fF aim, carried by the ring's wider stages.
+XN1P A INP VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; sets the timing: W 3 for matching (see above)
+XP1P A INP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      ; p = 2 n, threshold near VDD/2
+XN1N B INN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; twin of XN1P
+XP1N B INN VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      ; twin of XP1P
+* weak cross-coupled pair A <-> B: twice minimum W at L 0.3, under 0.1 of the input
 * inverter: aligns A and B (without it the duty error is 0.8 % and the spread
 * 1.5x) but never fights stage 1 hard (a stronger pair doubles the spread)
-XN1A B A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak coupler A->B
-XP1A B A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler A->B
-XN1B A B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak coupler B->A
-XP1B A B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler B->A
+XN1A B A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler A->B
+XP1A B A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; weak coupler A->B
+XN1B A B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler B->A
+XP1B A B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; weak coupler B->A
 * est. wire: stage-1 outputs
 CwA A VSS 0.5f
 * est. wire: stage-1 outputs
 CwB B VSS 0.5f
 
 * ---- stage 2: A -> C (INP phase), B -> D (INN phase) -----------------------
-* n 2 / p 4: fan-out under 1 from stage 1, so A and B switch fast (less time
+* n 3 / p 6: fan-out 0.5 from stage 1, so A and B switch fast (less time
 * for mismatch to act) while the couplers stay weak beside stage 1
-XN2P C A VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; light load on A: stage 1 stays fast
-XP2P C A VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; p = 2 n
-XN2N D B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; twin of XN2P
-XP2N D B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; twin of XP2P
+XN2P C A VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; light load on A: stage 1 stays fast
+XP2P C A VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; p = 2 n
+XN2N D B VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; twin of XN2P
+XP2N D B VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; twin of XP2P
 * weak cross-coupled pair C <-> D (about 0.1 of stage 2): removes what stage 1 left
-XN2C D C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak coupler C->D
-XP2C D C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler C->D
-XN2D C D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak coupler D->C
-XP2D C D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; weak coupler D->C
+XN2C D C VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.3 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; weak coupler C->D
+XP2C D C VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; weak coupler C->D
+XN2D C D VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.3 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  ; weak coupler D->C
+XP2D C D VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; weak coupler D->C
 * est. wire: stage-2 outputs
 CwC C VSS 0.5f
 * est. wire: stage-2 outputs
 CwD D VSS 0.5f
 
 * ---- stage 3: C -> E (main chain), D -> OUTD (tap driver, same size) -------
-* n 3 / p 6: fan-out 1.5 from stage 2; the tap driver is its twin so C and D stay balanced
-XN3P E C VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; fan-out 1.5 from stage 2
+* n 3 / p 6: fan-out 1 from stage 2; the tap driver is its twin so C and D stay balanced
+XN3P E C VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; fan-out 1 from stage 2
 XP3P E C VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; p = 2 n
 XN3D OUTD D VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; twin of XN3P: equal load on C and D
 XP3D OUTD D VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; twin of XP3P: drives the tap (about 5 fF)

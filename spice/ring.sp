@@ -32,7 +32,7 @@
 *   review R5) and VC, a ratio of VDD near mid-range. The VI side's share is
 *   copied into VTUNE, and every band leg has a twin from VTUNE, so each
 *   band spans a like ratio over VI's range.
-*   VBP: the legs sum into a wide PMOS diode, copied 4:1 into every stage's
+*   VBP: the legs sum into a wide PMOS diode, copied 3.75:1 into every stage's
 *   header and through a quarter scale branch (VBN) into every footer, so
 *   both edges of every stage are starved by the same current.
 *   Stage: two inverters (P and N halves) on the stage's starved rails, with
@@ -58,22 +58,23 @@
 * buffers, lane loads, divider taps, IBAND from the bias block's IREF_B at
 * the same corner and temperature), VP = VI:
 *   f_low / f_high / least overlap, MHz, MHz, %:
-*     tt -40 C 291 / 1237 / 61    tt 125 C 287 / 1156 / 60
-*     ss -40 C 257 / 1005 / 48    ss 125 C 265 /  980 / 22
-*     ff -40 C 338 / 1541 / 61    ff 125 C 317 / 1330 / 61
-*   At 800 MHz: K 342 ... 438 MHz/V at tt (bands 38, 39), 207 ... 277 at
-*   ss, 458 ... 547 at ff; Kp/K 0.39 ... 0.43; ring 1.95 ... 2.49 mW; supply
-*   push -34 ... +514 MHz/V.
-*   Drift at fixed VI over the bands the search keeps: -1.0 ... +3.8 % at
-*   tt, +0.7 ... +7.9 % at ss, -7.0 ... -2.4 % at ff.
-*   Not met: the drift at ss and ff; f_high at ss 125 C (980 MHz against the
-*   1.25 GHz margin); band 16 starts 1.1 ... 1.5 % below band 15 at
-*   VI = 0.45 V at ff (the code is not monotonic there).
+*     tt -40 C 281 / 1261 / 62    tt 125 C 273 / 1172 / 58
+*     ss -40 C 253 / 1030 / 60    ss 125 C 257 / 1009 / 54
+*     ff -40 C 319 / 1535 / 61    ff 125 C 298 / 1325 / 59
+*   At 800 MHz: K 364 ... 447 MHz/V at tt (401 at 25 C, band 39), 232 ...
+*   297 at ss, 462 ... 569 at ff; Kp/K 0.41 ... 0.43; ring 3.66 ... 4.68 mW
+*   (4.08 mW at tt 25 C); supply push -56 ... +454 MHz/V.
+*   Drift at fixed VI over the bands the search keeps: -2.4 ... +2.1 % at
+*   tt, +1.1 ... +6.0 % at ss, -7.0 ... -3.1 % at ff.
+*   Not met: the drift at ss and ff; f_high at ss 125 C (1009 MHz against
+*   the 1.25 GHz margin); band 32 starts 0.6 % below band 31 at VI = 0.45 V
+*   at ff 125 C (the code is not monotonic there).
 *   Leaves the common-mode latched state (50 mV imbalance, band 63,
-*   VI = 0.85 V) within 0.83 ... 1.14 ns at tt, ss 125 C and ff -40 C
+*   VI = 0.85 V) within 0.79 ... 1.04 ns at tt, ss 125 C and ff -40 C
 *   (ring_latch_tb).
-*   From a kick, the ring reaches its settled frequency within about 150 ns
-*   (0.18 % above its frequency 10 to 18 periods in, band 38 at tt).
+*   At fixed VI the frequency wanders slowly: 800.1 ... 805.5 MHz over the
+*   microsecond after a 40 mV step (band 38, tt; scratch run of the lock
+*   bench's warm deck), where stages half as wide wandered 803.8 ... 806.6 MHz.
 
 * Junctions: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29) um.
 * Wire loads are estimates until the cell is drawn (marked "est. wire").
@@ -131,8 +132,8 @@ XAI NPT VI SV VSS sky130_fd_pr__nfet_05v0_nvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps
 XAP NPT VP SV VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2/3 of XAI: Kp/K = 0.4
 XAC VDD VC SC VSS sky130_fd_pr__nfet_05v0_nvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; XAI + XAP
 XPT NPT NPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; wide lvt diode: NPT stays high, XAI saturated at VI = 1.25 V
-XPTC VTUNE NPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; copy 1:1 into the VTUNE diode
-XNTD VTUNE VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 3 units: a twin carries 2/3 unit at full steer
+XPTC VTUNE NPT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; two fingers: copy 2:1 into the VTUNE diode
+XNTD VTUNE VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 3 code units: a twin carries 2/3 unit at full steer
 * VC near the middle of VI's range, a ratio of VDD as the preset taps are
 XRC1 VDD VC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.6  ; 203 kOhm
 XRC2 VC VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5  ; 195 kOhm: VC = 0.49 VDD, the pair's own offset brings the middle to 0.85 V
@@ -143,47 +144,52 @@ CwPT NPT VSS 3f
 CwTU VTUNE VSS 5f
 
 * ---- band legs into VBP: 24 base units, (B[3:0] + 25 B5 B4) VINC units ------
+* The unit counts below are code units. Every code unit is two transistor
+* units (m = 2 for each), and the VBP and VBN diodes and the VTUNE copy are
+* two fingers, so the legs carry twice the current of a single-unit ring for
+* stages twice as wide, whose area sets the phase spacing under mismatch,
+* while VBP's and VTUNE's time constants stay those of the single-unit ring.
 * Every leg's tuning twin from VTUNE has its own units; the base's twin stands
 * for the base and level legs together.
-XLFBASE VBP IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=11 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 11 units, always on
-XLFBP VBP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2 VTAIL units, always on: lifts the bottom of VI hot
+XLFBASE VBP IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=22 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 11 units, always on
+XLFBP VBP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2 VTAIL units, always on: lifts the bottom of VI hot
 * level legs: 4 units from IBAND in levels 0 and 2, from VTAIL in 1 and 3;
 * 7 from IBAND in levels 0 and 1, from VTAIL in 2 and 3. The faster levels
 * run nearer compression and need a base that rises more with temperature.
 * The level is B5 B4: 0 and 1 carry CA, 0 carries CB as well.
-XLF4C NL4C IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
-XSW4C VBP B4N NL4C VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on with B4 = 0
-XLF4P NL4P VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
-XSW4P VBP B4 NL4P VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on with B4 = 1
-XLF5C NL5C IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 7 units
-XSW5C VBP B5N NL5C VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; on with B5 = 0
-XLF5P NL5P VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 7 units
-XSW5P VBP B5 NL5P VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; on with B5 = 1
-XLTBASE VBP VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=24 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; tuning twin, 24 units
-XLF0 NL0 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 1 unit
-XLT0 NL0 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
-XSW0 VBP B0 NL0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; switch: drop << the legs' headroom
-XLF1 NL1 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2 units
-XLT1 NL1 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
-XSW1 VBP B1 NL1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch: drop << the legs' headroom
-XLF2 NL2 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
-XLT2 NL2 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
-XSW2 VBP B2 NL2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch: drop << the legs' headroom
-XLF3 NL3 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 8 units
-XLT3 NL3 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
-XSW3 VBP B3 NL3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; switch: drop << the legs' headroom
+XLF4C NL4C IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
+XSW4C VBP B4N NL4C VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on with B4 = 0
+XLF4P NL4P VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
+XSW4P VBP B4 NL4P VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on with B4 = 1
+XLF5C NL5C IBAND VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 7 units
+XSW5C VBP B5N NL5C VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; on with B5 = 0
+XLF5P NL5P VTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 7 units
+XSW5P VBP B5 NL5P VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; on with B5 = 1
+XLTBASE VBP VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=48 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; tuning twin, 24 units
+XLF0 NL0 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 1 unit
+XLT0 NL0 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
+XSW0 VBP B0 NL0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; switch: drop << the legs' headroom
+XLF1 NL1 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 2 units
+XLT1 NL1 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
+XSW1 VBP B1 NL1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch: drop << the legs' headroom
+XLF2 NL2 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 4 units
+XLT2 NL2 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
+XSW2 VBP B2 NL2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch: drop << the legs' headroom
+XLF3 NL3 VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 8 units
+XLT3 NL3 VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
+XSW3 VBP B3 NL3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; switch: drop << the legs' headroom
 * top level (B5 = B4 = 1): 25 more units, two switches in series
-XLFX NLX VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 25 units
-XLTX NLX VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
-XSWXA NLXA B4 NLX VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; switches: wide, up to 130 uA
-XSWXB VBP B5 NLXA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLFX NLX VINC VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; 25 units
+XLTX NLX VTUNE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=2 m=50 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; its tuning twin
+XSWXA NLXA B4 NLX VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; switches: wide, up to 260 uA
+XSWXB VBP B5 NLXA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * est. wire: VBP runs to the legs and the four stage headers
 CwBP VBP VSS 8f
 
 * ---- bias diode and the footer copy ----------------------------------------
-XPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; diode: wide so VBP stays near 1 V and the legs saturate
-XPM VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 0.25 of XPD: the VBN copy costs little
-XND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode for the stage footers
+XPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; diode: wide so VBP stays near 1 V and the legs saturate
+XPM VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 0.25 of XPD: the VBN copy costs little
+XND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode for the stage footers
 * est. wire: VBN runs to the four stage footers
 CwBN VBN VSS 5f
 
@@ -207,7 +213,7 @@ CwB4 B4N VSS 5f
 * microseconds, moving the ring's frequency by 0.3 % after a band change.
 * A 150 kOhm poly resistor holds each plate's average at VPL, where the swing
 * reverse-biases every junction. It is linear, so it rectifies nothing, and it
-* is nearly an open against the 21 fF at the ring's frequency (9.5 kOhm at
+* is nearly an open against the 42 fF at the ring's frequency (4.7 kOhm at
 * 800 MHz). With 500 kOhm the plates' start-up offsets, P against N, took some
 * 300 ns to die and held the ring 0.3 % slow meanwhile (notes:
 * ring-mim-plate-float). On, it draws 6 uA through the switch.
@@ -238,46 +244,46 @@ XRA4P KA4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's pl
 XRB4P KB4P VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
 XRA4N KA4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CA's plate
 XRB4N KB4N VPL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20.4  ; 150 kOhm: CB's plate
-XCA1P S1P KA1P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15  ; CA 21 fF: level 1 starts below level 2 at every corner
-XWA1P KA1P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch: R_on x C << a stage delay
-XCB1P S1P KB1P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61  ; CB 44 fF: level 0 starts below level 1 at every corner
-XWB1P KB1P B5N KC1P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; two switches in series: each wider
-XWC1P KC1P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA1N S1N KA1N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA1N KA1N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB1N S1N KB1N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB1N KB1N B5N KC1N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC1N KC1N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA2P S2P KA2P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA2P KA2P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB2P S2P KB2P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB2P KB2P B5N KC2P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC2P KC2P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA2N S2N KA2N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA2N KA2N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB2N S2N KB2N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB2N KB2N B5N KC2N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC2N KC2N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA3P S3P KA3P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA3P KA3P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB3P S3P KB3P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB3P KB3P B5N KC3P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC3P KC3P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA3N S3N KA3N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA3N KA3N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB3N S3N KB3N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB3N KB3N B5N KC3N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC3N KC3N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA4P S4P KA4P sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA4P KA4P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB4P S4P KB4P sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB4P KB4P B5N KC4P VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC4P KC4P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCA4N S4N KA4N sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XWA4N KA4N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB4N S4N KB4N sky130_fd_pr__cap_mim_m3_1 W=4.61 L=4.61
-XWB4N KB4N B5N KC4N VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XWC4N KC4N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCA1P S1P KA1P sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49  ; CA 42 fF, twice the stage's node load as the stage is twice as wide: level 1 starts below level 2 at every corner
+XWA1P KA1P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; switch: R_on x C << a stage delay
+XCB1P S1P KB1P sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56  ; CB 88 fF, likewise: level 0 starts below level 1 at every corner
+XWB1P KB1P B5N KC1P VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; two switches in series: each wider
+XWC1P KC1P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA1N S1N KA1N sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA1N KA1N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB1N S1N KB1N sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB1N KB1N B5N KC1N VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC1N KC1N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA2P S2P KA2P sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA2P KA2P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB2P S2P KB2P sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB2P KB2P B5N KC2P VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC2P KC2P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA2N S2N KA2N sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA2N KA2N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB2N S2N KB2N sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB2N KB2N B5N KC2N VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC2N KC2N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA3P S3P KA3P sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA3P KA3P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3P S3P KB3P sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB3P KB3P B5N KC3P VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC3P KC3P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA3N S3N KA3N sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA3N KA3N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3N S3N KB3N sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB3N KB3N B5N KC3N VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC3N KC3N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA4P S4P KA4P sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA4P KA4P B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB4P S4P KB4P sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB4P KB4P B5N KC4P VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC4P KC4P B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCA4N S4N KA4N sky130_fd_pr__cap_mim_m3_1 W=4.49 L=4.49
+XWA4N KA4N B5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB4N S4N KB4N sky130_fd_pr__cap_mim_m3_1 W=6.56 L=6.56
+XWB4N KB4N B5N KC4N VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XWC4N KC4N B4N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * est. wire: each ring node, stage to stage and to two phase buffers
 CwS1P S1P VSS 5f
 CwS1N S1N VSS 5f
@@ -294,21 +300,26 @@ CwS4N S4N VSS 5f
 * held complementary by a weak latch; starved by a header (VBP) and a footer
 * (VBN) shared by both halves.
 .subckt ring_stage INP INN OUTP OUTN VBP VBN VDD VSS
-XPH VH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=0.5 ad=37.12 as=37.12 pd=256.6 ps=256.6  ; header: 4x the bias diode
-XNF VG VBN VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; footer: 16x the VBN diode = 4x the sum
+XPH VH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; header: 3.75x the bias diode's two W 32 fingers: twice the first cut's stage current, for stage devices twice as wide
+XNF VG VBN VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; footer: 15x the VBN diode (two fingers) = 3.75x the sum
 * main inverters: L 0.15, the one place where speed does not allow 2 Lmin
-* (1.6 GHz at the top band); their noise is not the starving current's
-XPMP OUTP INP VH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; P half pull-up, p = 2 n
-XNMP OUTP INP VG VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; P half pull-down: strong enough that the footer sets the edge
-XPMN OUTN INN VH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; N half pull-up
-XNMN OUTN INN VG VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; N half pull-down
+* (1.6 GHz at the top band); their noise is not the starving current's.
+* Widths for matching: a threshold offset moves an edge by offset / slew,
+* and the phase spacing takes these offsets (sigma ~ 1/sqrt(W L)); n 8 / p 16
+* with the latch and header scaled alike halve the ring's variance of a gap
+* against n 4 / p 8, for 4.11 mW against 2.19 mW in the locked loop at tt
+* (notes: phbuf-spacing-tail)
+XPMP OUTP INP VH VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; P half pull-up, p = 2 n
+XNMP OUTP INP VG VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; P half pull-down: strong enough that the footer sets the edge
+XPMN OUTN INN VH VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; N half pull-up
+XNMN OUTN INN VG VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; N half pull-down
 * latch, 0.6 of the main inverter: keeps P and N complementary, and its gain
 * round the ring stays over one hot, so the ring leaves the common-mode
 * latched state (0.42 held it at 125 C); still too weak to stall an edge
-XPLP OUTP OUTN VH VDD sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch N -> P
-XNLP OUTP OUTN VG VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; latch N -> P
-XPLN OUTN OUTP VH VDD sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch P -> N
-XNLN OUTN OUTP VG VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; latch P -> N
+XPLP OUTP OUTN VH VDD sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; latch N -> P
+XNLP OUTP OUTN VG VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch N -> P
+XPLN OUTN OUTP VH VDD sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; latch P -> N
+XNLN OUTN OUTP VG VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; latch P -> N
 * est. wire: the stage's starved rails
 CwVH VH VSS 2f
 * est. wire

@@ -54,20 +54,20 @@ below); the whole transistor loop runs with `make lock`.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| range_low (vco) | ≤ 400 MHz | 332.8 MHz at the worst point (ff, −40 °C), within the 380 MHz margin; 255.5 … 332.8 MHz over tt, ss, ff at −40 and 125 °C | vco, six points, settled start, 2026-12-24 |
-| range_high (vco) | ≥ 800 MHz | 980.7 MHz at the worst point (ss, 125 °C), short of the 1.25 GHz margin for the drawn ring (pending `range-high-margin`, two attempts in notes: ring-speed-for-drawing); up to 1519.8 MHz | vco, six points, settled start, 2026-12-24 |
-| band_overlap (vco) | ≥ 10 % | 50.1 % at the worst point (ss, 125 °C); 58.7 … 61.3 % at the other five | vco, six points, settled start, 2026-12-24 |
-| band_hold (vco) | 0 targets missed | met at five points; **missed at ss 125 °C**: 1 of 9 targets (400 MHz, margin −0.40 V), pending; the drift at fixed VI over the kept bands is −0.9 … +4.1 % at tt, +0.9 … +8.1 % at ss, −6.9 … −2.3 % at ff (notes: ring-band-drift-attempts) | vco, six points, settled start, 2026-12-24 |
-| code_monotonic (vco) | 0 falling steps | **missed at ff**: 2 steps at 125 °C (15 → 16, −1.1 %; 31 → 32, −1.9 %, at VI = 0.45 V) and 1 at −40 °C (31 → 32, −0.56 %); 0 at tt and ss, pending (notes: ring-level-caps) | vco, six points, settled start, 2026-12-24 |
-| phase_spacing (phases) | ≤ 8 ps | 0.547 ps at the worst corner (ss); 0.374 ps at tt and 0.302 ps at ff, the ring's IBAND from the bench's bias-only power-up run | phases, each corner, 2026-12-24 |
-| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | **missed: 9.73 ps** at seed 1 (band 34; P0 → P1 151.0 ps and P1 → P2 166.1 ps against T/8 = 156.3 ps); seeds 1 … 10 read 3.44 … 9.73 ps, 1 over; the buffers' and the ring's shares of the spread are each over their budget, pending | phases, tt, 30 seeds, 2026-12-25 |
-| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | **missed: 9.74 ps**: the worst gap of a draw 1.24 … 9.73 ps, mean 4.64 ps, σ 1.70 ps, pending; with IBAND fixed and band 38 one gap's error has σ 1.82 ps from the buffers' mismatch alone (3σ 5.5 ps against their 4 ps) and 1.59 ps from the ring's alone (4.8 ps against 4 ps), pending `phbuf-skew` | phases, tt, 30 seeds, 2026-12-25; the split from a scratch bench (notes: phbuf-spacing-tail) |
-| static_phase_error (pump) | ≤ 150 ps | 48.1 ps at the worst corner (ff); 13.2 ps at tt, 30.8 ps at ss | pump, each corner; clean-clone CI of d08893d |
-| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 359.5 ps** (seed 2; ten seeds 45.7 … 359.5 ps, 5 over), pending | pump, tt, 10 seeds; clean-clone CI of d08893d |
-| spur (pump) | ≤ −32 dBc | −59.7 dBc at the worst corner (ss); −60.5 dBc at tt, −69.4 dBc at ff; the band reference's ripple at the ring's IBAND pin is counted through the ring's gain to it | pump, each corner; clean-clone CI of d08893d |
-| lock_typical (lock) | ≤ 100 ps | 26.3 ps, the worst over the last 64 of 150 cycles of the settling run, within 100 ps from cycle 48 (start 1000.9 ps at the fit's 800 MHz point, VI −0.17 mV/µs over the last 64, bias and pumps powered up from zero); the ten-cycle transistor run went 199 … −162 ps with every divider period at 16 ring periods, and ended 203 ps from the fitted deck (pending `lock-check-follow`) | lock, tt (two-run form), 2026-12-24 |
+| range_low (vco) | ≤ 400 MHz | 319.1 MHz at the worst point (ff, −40 °C), within the 380 MHz margin; 252.7 … 319.1 MHz over tt, ss, ff at −40 and 125 °C | vco, six points, settled start, 2026-12-25 |
+| range_high (vco) | ≥ 800 MHz | 1009.5 MHz at the worst point (ss, 125 °C), short of the 1.25 GHz margin for the drawn ring (pending `range-high-margin`, two attempts in notes: ring-speed-for-drawing); up to 1534.7 MHz | vco, six points, settled start, 2026-12-25 |
+| band_overlap (vco) | ≥ 10 % | 54.3 % at the worst point (ss, 125 °C); 58.4 … 61.7 % at the other five | vco, six points, settled start, 2026-12-25 |
+| band_hold (vco) | 0 targets missed | met at five points; **missed at ss 125 °C**: 1 of 9 targets (400 MHz, margin −0.40 V), pending; the drift at fixed VI over the kept bands is −2.4 … +2.1 % at tt, +1.1 … +6.0 % at ss, −7.0 … −3.1 % at ff (notes: ring-band-drift-attempts) | vco, six points, settled start, 2026-12-25 |
+| code_monotonic (vco) | 0 falling steps | **missed at ff 125 °C**: 1 step (31 → 32, −0.61 % at VI = 0.45 V); 0 at the other five points, pending (notes: ring-level-caps) | vco, six points, settled start, 2026-12-25 |
+| phase_spacing (phases) | ≤ 8 ps | 0.863 ps at the worst corner (tt); 0.659 ps at ss and 0.464 ps at ff, the ring's IBAND from the bench's bias-only power-up run | phases, each corner, 2026-12-25 |
+| phase_spacing_mismatch | ≤ 8 ps, 10 seeds | 6.78 ps at the worst seed (seed 1, band 35: P1 → P2 162.8 ps against T/8 = 156.1 ps); seeds 1 … 10 read 2.53 … 6.78 ps | phases, tt, 30 seeds, 2026-12-25 |
+| phase_spacing_3sigma (project row) | ≤ 8 ps, mean + 3σ of 30 seeds | 6.93 ps: the worst gap of a draw 1.16 … 6.78 ps, mean 3.38 ps, σ 1.18 ps (notes: phbuf-spacing-tail) | phases, tt, 30 seeds, 2026-12-25 |
+| static_phase_error (pump) | ≤ 150 ps | 45.4 ps at the worst corner (ff); 14.8 ps at tt, 30.9 ps at ss | pump, each corner, 2026-12-25 |
+| static_phase_error_mismatch | ≤ 150 ps, 10 seeds | **missed: 359.5 ps** (seed 2; ten seeds 45.7 … 359.5 ps, 5 over), pending | pump, tt, 10 seeds, 2026-12-25 |
+| spur (pump) | ≤ −32 dBc | −59.2 dBc at the worst corner (ss); −59.6 dBc at tt, −64.1 dBc at ff; the band reference's ripple at the ring's IBAND pin is counted through the ring's gain to it | pump, each corner, 2026-12-25 |
+| lock_typical (lock) | ≤ 100 ps | 27.4 ps, the worst over the last 64 of 150 cycles of the settling run, within 100 ps from cycle 49 (start 1001.1 ps at the fit's 800 MHz point, VI −0.15 mV/µs over the last 64, bias and pumps powered up from zero); the ten-cycle transistor run, started where the carried warm ring runs at 800 MHz, went 197 … −311 ps with every divider period at 16 ring periods and VI +0.05 mV, and ended 328 ps from the fitted deck (pending `lock-check-follow`) | lock, tt (two-run form), 2026-12-25 |
 | lock, whole transistor loop | ≤ 100 ps | 80.1 ps over the 64 cycles held from cycle 12, from a 1000.2 ps start, on the ring before its band reference and judged over the first window that held; not run again on today's ring or judging (pending `lock-whole-rerun`) | `make lock` (`signoff sim benches/lock_whole.toml lock --corner tt`) |
-| power (lock) | ≤ 13.5 mW | 8.88 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 2.19, buffers 4.71, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.30, filter 0.20, bias 0.38 mW | lock, tt, 2026-12-24 |
+| power (lock) | ≤ 13.5 mW | 11.71 mW, locked at 800 MHz, lane loads included (ten-cycle transistor run): ring 4.11, buffers 5.62, lanes 0.36, divider 0.68, PFD 0.06, pumps 0.29, filter 0.20, bias 0.38 mW | lock, tt, 2026-12-25 |
 | lock_corners (lock) | ≤ 100 ps | met at tt (the same run); ss and ff not run in CI yet, pending | lock, tt |
 | bandwidth, peaking, damping, gain spread, lock time (model) | | the model is not built: pending | — |
 | jitter (model estimate) | ≤ 12 ps | the jitter budget is not built: pending | — |
@@ -155,12 +155,15 @@ The bench fails if that run ends with a node more than 0.3 V outside the rails.
 The fit comes from one warm run of the ring with its loads, which steps VI and
 VP by ±40 mV about the band's 800 MHz point and reads each step once VTUNE has
 followed it (notes: ring-tuning-pole). The settling run starts at the VI = VP
-where the fit gives 800 MHz. Ten reference cycles of the whole transistor loop
-then start from its state with REF 200 ps ahead, and the bench fails unless
-every divider period holds 16 ring periods and the loop corrects towards REF.
-The same ten cycles run on the fitted deck from the same state, after the fit's
-f0 has been moved to the warm ring's frequency at the settled VI, VP and IREF_B,
-and the bench prints the gap between the two at cycle 10 (check_follow_ps). That
+where the fit gives 800 MHz. The warm ring is then carried
+to the settled VI, VP and IREF_B, and its frequency there moves the fit's f0.
+Ten reference cycles of the whole transistor loop start from the settled
+state in lock: VI and VP moved together by the carried ring's offset from
+800 MHz over the fit's gain (check_start_shift_mv), and REF 200 ps ahead. The
+bench fails unless every divider period holds 16 ring periods and the loop
+corrects towards REF. The same ten cycles run on the fitted deck from the same
+start, and the bench prints the gap between the two at cycle 10
+(check_follow_ps). That
 gap is not yet within 20 ps (pending `lock-check-follow`, notes: lock-judging).
 
 ### Phases
@@ -223,20 +226,20 @@ core-minute total (`tools/bench_times.py`). It reports when lock, phases, pump
 and vco together take over 110 core-minutes or every run together over 200,
 and fails when one of those four benches has no run to count.
 
-Each block's supply power in the locked loop at tt, 800 MHz (the whole
-transistor loop of `make lock`, over its last 64 cycles; design review R8):
+Each block's supply power in the locked loop at tt, 800 MHz (the lock
+bench's ten-cycle transistor run, 2026-12-25; design review R8):
 
 | block | power | budget line |
 |---|---|---|
-| ring | 1.73 mW | ring 4.5 mW |
-| eight phase buffers with their taps | 4.71 mW | buffers, taps and lane loads 6.5 mW: 5.07 mW together |
+| ring | 4.11 mW | ring 4.5 mW |
+| eight phase buffers with their taps | 5.62 mW | buffers, taps and lane loads 6.5 mW: 5.99 mW together |
 | eight lane loads (their samplers' own supply) | 0.36 mW | (same line) |
 | divider and the seven tap dummies | 0.68 mW | divider 1.0 mW |
-| PFD | 0.06 mW | PFD, pumps, VP0 buffer, bias 1.2 mW: 0.91 mW together |
-| both pumps | 0.32 mW | (same line) |
+| PFD | 0.06 mW | PFD, pumps, VP0 buffer, bias 1.2 mW: 0.94 mW together |
+| both pumps | 0.29 mW | (same line) |
 | loop filter (VP0 buffer) | 0.20 mW | (same line) |
-| bias | 0.32 mW | (same line) |
-| total | 8.38 mW | 13.5 mW (14 mW less the logic's 0.5 mW) |
+| bias | 0.38 mW | (same line) |
+| total | 11.71 mW | 13.5 mW (14 mW less the logic's 0.5 mW) |
 
 
 Plots: `doc/plots/tuning.png` (every band at tt, 25 °C: `signoff sim

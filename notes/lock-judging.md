@@ -26,8 +26,10 @@ had nothing to compare the transistor loop with.
   and IREF_B (measured in the settling run through a copy of the ring's
   IBAND diode, which also keeps the bias block's output mirror in its range
   there). Its frequency moves the fit's f0 and its end state starts the
-  transistor run's ring. The fitted deck then runs the same ten cycles from
-  the same state, and the bench prints the gap at cycle 10
+  transistor run's ring. Both ten-cycle runs start with VI and VP moved
+  together by the carried ring's offset from 800 MHz over the fit's gain,
+  so that they start in lock. The fitted deck runs the same ten cycles from
+  the same start, and the bench prints the gap at cycle 10
   (check_follow_ps).
 - lock.py's judging, power, start and follow code have known-answer tests
   (tests/test_lock.py).
@@ -42,5 +44,16 @@ from below read up to 0.15 % lower than from its kick. A 20 ps gap at cycle
 reported, not gated, in the pending row lock-check-follow. The divider
 count and the correction towards REF still fail the run.
 
+**Start in lock (2026-12-25).** With the ring's stages twice as wide (notes:
+phbuf-spacing-tail) the carried warm ring ran 0.13 % above 800 MHz at the
+settled VI, and the transistor loop, started there with REF 200 ps ahead,
+crossed zero error by the fourth cycle and moved VI down: errors 197 → −366 ps,
+VI −0.06 mV, "no correction towards REF". The loop was not in lock at the
+start, which the two-run form asks for. Both ten-cycle runs now start 2.6 mV
+lower in VI and VP, where the carried ring runs at 800 MHz: the fitted deck
+went 203 → 18 ps, the transistor loop 197 → −311 ps with VI +0.05 mV, and the
+gap at cycle 10 is −328 ps. The ring's own frequency wanders by about
+±0.35 % over a microsecond at fixed VI, which is the size of that gap.
+
 **Run.** `signoff sim signoff/kokloop.toml lock --corner tt` (schematic),
-2026-12-24: figures in the README's lock row.
+2026-12-25: figures in the README's lock row.

@@ -121,17 +121,50 @@ such factor for pfet_01v8). An nfet at L 0.3 carries 1.34 instead. The
 inverters that set the timing (stage 1 of the buffers, the ring's input
 pairs) are all at L 0.15.
 
-**Next.** Neither half meets its 4 ps at 3σ alone: the buffers alone give
-σ 1.82 ps a gap and the ring alone 1.59 ps, against 1.33 ps each. The last
-attempt has to take both, and it costs power: the ring's stages and its
-band currents scaled up together with stage 1 of the buffers (the node's
-load and drive grow alike, so the frequency holds), their nfets longer than
-L 0.15 where the kit's short-channel factor dominates, and the buffers'
-later stages wider. Its checks: every vco row at six points, the tuning
-pole on the heavier VBP line, duty at the crossings, power at tt.
+**Third attempt (on main): the ring and the buffers scaled up together.**
+Every ring stage device twice as wide (inverters n 8 / p 16, latch n 4.8 /
+p 9.6, header W 240, footer W 60, all L as before), CA and CB twice the
+capacitance (42 and 88 fF) with twice the switch width, so that each ring
+node's load and drive grow alike; the band legs, their tuning twins and
+switches, the VBP and VBN diodes and the VTUNE copy doubled as parallel
+units, so the stages draw 1.875 times the first cut's current and VBP and
+VTUNE keep their time constants. In the buffers, stage 1 n 6 / p 12 and its
+couplers twice as wide, stage 2 n 3 / p 6, stages 3 and 4 as before.
+
+| variant (30 seeds of the phases bench, tt) | worst gap mean + 3σ | seeds 1 … 10, worst | band at tt | buffer + lane, tt |
+|---|---|---|---|---|
+| first cut | 9.74 ps | 9.73 ps | 38 | 0.63 mW |
+| stages and headers twice as wide, buffers all twice (stage 4 1.5 times) | 6.58 ps | 6.41 ps | 35 | 0.92 mW |
+| headers 1.875 times, buffers as kept | 6.92 ps | 6.79 ps | 38 | 0.73 mW |
+| as kept (legs doubled as well) | 6.93 ps | 6.78 ps | 38 | 0.73 mW |
+
+Every draw scales by about the same factor (0.74 of its first-cut figure on
+average), as area alone predicts. The stage headers alone at 1.875 times
+(legs as before) load VBP twice as heavily on the same diode, and VBP took
+about twice as long to settle after a VI step; doubling the legs and the
+VBP diode as well keeps VBP's time constant (the diode's gm doubles with
+its load). The vco rows hold at all six points (least overlap 54 %, f_low
+319 MHz at ff −40 °C, f_high 1009 MHz at ss 125 °C), the code step that
+falls is one (31 → 32 at ff 125 °C, −0.6 %) against three, and the drift at
+ss falls from +8.1 to +6.0 %. The ring draws 4.08 mW at tt 25 °C against
+its 4.5 mW (4.68 mW at ff 125 °C), the buffers 0.73 mW each with their lane.
+
+**The ring's slow wander.** At fixed VI the ring's frequency wanders by
+±0.35 % over a microsecond (800.1 … 805.5 MHz, band 38, tt), against ±0.2 %
+for the first cut, with the references (IBAND, VINC) and the ring nodes'
+average levels moving with it. The lock bench's ten-cycle run started from
+the fitted loop's settled VI, where the carried warm ring ran 0.13 % fast,
+and the transistor loop, 0.3 % fast, crossed zero error by the fourth
+cycle: "no correction towards REF" (197 → −366 ps, VI −0.06 mV). The bench
+now starts both ten-cycle runs at the VI and VP where the carried ring runs
+at 800 MHz, as the specification's "started in lock" asks.
 
 **Runs.** `signoff sim signoff/kokloop.toml phases --corner tt --samples 30
--j 7` (schematic) for the bench's figures. Duty and power of the variants
+-j 7` (schematic) for the bench's figures; the third attempt's vco figures
+from `signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at
+temp=-40,125 -j 6`, its lock from `signoff sim signoff/kokloop.toml lock
+--corner tt`, and the wander from scratch runs of the lock bench's warm
+ring deck extended to 1.1 µs (2026-12-25). Duty and power of the variants
 from `signoff sim benches/blocks.toml phbuf_tb --corner tt,ss,ff` on scratch
 copies of spice/phbuf.sp. The split and the first attempt come
 from a scratch command bench (not kept) that runs the ring, eight buffers,
