@@ -206,17 +206,18 @@ without N (`tests/faults/trim-without-n.patch`), must make the bench fail.
 
 Each bench run is one ngspice (or Icarus) thread, so its wall time is its cost
 in core time. CI gives the four transistor benches 110 core-minutes together,
-and the logic bench with its fault 2. In the clean-clone CI of 7763850 the four
-took 200.9 core-minutes (lock 22.2, pump 62.0, phases 63.5, vco 53.2) and all
-57 runs 202.9, in 53 minutes on 8 cores, over the 200 that one CI may take
-(192.4 for the same runs in the CI of c22e210), so neither the 110 nor the 200
-is met (pending `ci-time`). The rows below give each bench's own runs.
+and the logic bench with its fault 2. In the clean-clone CI of db06ee9 the four
+took 169.2 core-minutes (lock 22.0, pump 58.2, phases 37.2, vco 51.7) and all
+57 runs 170.8, in 46 minutes on 8 cores: under the 200 that one CI may take,
+over the four benches' 110 (pending `ci-time`). The CIs of the ring before it
+read 189.3 … 212.0 for the same runs; the phases bench's runs took 1.1 minutes
+on average against 1.9 once the parked bias block had left its deck. The rows below give each bench's own runs.
 
 | bench | runs in CI | one run | CI total | run |
 |---|---|---|---|---|
 | lock | tt (two-run form); ss and ff refuse at once | 22.8 min | 22.8 core-min | clean-clone CI of c22e210, 8 cores, a scratch simulation on 2 of them beside it (schematic) |
 | pump | tt, ss, ff, 10 seeds at tt | 6.3 … 8.6 min a corner, 3.6 … 4.2 min a seed | 61.6 core-min (60.4 in the last clean-clone CI, on a quiet host) | `signoff sim signoff/kokloop.toml pump -j 3`, the 13 runs of CI, ss again alone, host loaded to about 7 of 8 cores (notes: ci-cost-bias-runs) |
-| phases | tt, ss, ff, 30 seeds at tt (the locked row's ten are seeds 1 … 10 of the same runs) | 1.2 … 2.6 min a seed, mean 1.8 min, against 2.5 … 4.8 min, mean 3.5 min, for the bench before its band search started at code 38 and its measured run took 10 ps steps | 63.5 core-min in the clean-clone CI of 7763850, 55.0 in that of c22e210 (38.6 for 13 runs of the bench before, in that of d08893d) | `signoff sim signoff/kokloop.toml phases --corner tt --samples 30 -j 6` beside `--corner ss,ff -j 2`, schematic, host loaded to 8 of 8 cores; the bench before, the same 30 seeds with `-j 7` |
+| phases | tt, ss, ff, 30 seeds at tt (the locked row's ten are seeds 1 … 10 of the same runs) | 1.2 … 2.6 min a seed, mean 1.8 min, against 2.5 … 4.8 min, mean 3.5 min, for the bench before its band search started at code 38 and its measured run took 10 ps steps | 37.2 core-min in the clean-clone CI of db06ee9, 63.5 in that of 7763850, 55.0 in that of c22e210 (38.6 for 13 runs of the bench before, in that of d08893d) | `signoff sim signoff/kokloop.toml phases --corner tt --samples 30 -j 6` beside `--corner ss,ff -j 2`, schematic, host loaded to 8 of 8 cores; the bench before, the same 30 seeds with `-j 7` |
 | vco | tt, ss, ff at −40 and 125 °C | 4.2 … 11.1 min, against 5.2 … 9.6 min for the bench read from the kick, run beside it (3.0 … 4.7 min on a quieter host) | about 43 core-min on that host | vco, six points (two runs at once and the bench read from the kick as a third, host loaded to about 3 of 8 cores; notes: vco-settled-start) |
 | logic | once, no corner, and once more under its fault | 0.8 min | 1.5 core-min | a `signoff run` of the logic bench and its fault on this machine, 8 cores idle |
 
