@@ -42,13 +42,12 @@ figures are from schematics with estimated wire loads (no block is drawn yet);
 the logic bench's are from the model with hand-chosen parameters; none is from
 an extracted layout.
 
-Figures come from the runs of the benches as they now stand, each named in the
-table (`signoff sim signoff/kokloop.toml BENCH --corner C`, 2026-12-22 and 23,
-schematic). The oscillator bench's figures come from its six runs of 2026-12-23
-on the ring whose bands are mirrored from the bias block's band reference and
-whose off plates are held by the VPL follower (schematic), named "vco, six
-points" below:
-`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 4`.
+Figures come from the runs of the benches as they now stand, each named and
+dated in the table (`signoff sim signoff/kokloop.toml BENCH --corner C`,
+schematic). The oscillator bench's figures come from its six runs of 2026-12-25
+on the ring with stages twice as wide (schematic), named "vco, six points"
+below:
+`signoff sim signoff/kokloop.toml vco --corner tt,ss,ff --at temp=-40,125 -j 6`.
 CI now runs the lock at tt in the specification's two-run form (see "Lock"
 below); the whole transistor loop runs with `make lock`.
 
